@@ -13,7 +13,7 @@ multam: corr_mult driven through four corr_term, biased by corr_bias (review fin
 *   bias_ua     corr_bias's current from VDD (IBA's 10 uA included) plus IREF.
 *   vds0_mv     V_DS of an upper triode core (I1) at the operating point, Z open.
 *   shunt_ff    shunt C at one pin at 4.35 GHz, Im(Y_in)/omega, worst of an echo and a template
-*               pin, with the MIM bottom-plate estimate below.
+*               pin (the MIM bottom plates are in corr_term's extracted netlist).
 *   term_s11_db S11 of one pin (50 ohm), worst of an echo and a template pin, 4.09 to 4.61 GHz.
 * Two identical copies: A (in-phase; AC drive on ECHO_P) and B (anti-phase; AC drive on TMPL_P).
 
@@ -28,11 +28,6 @@ multam: corr_mult driven through four corr_term, biased by corr_bias (review fin
 .param va = 0.025
 .param vb = 0.100
 .param rs = 50
-* MIM bottom-plate estimate, per pin (two cap_mim_m3_1 31.5 um x 31.5 um): metal3 to
-* substrate from the kit's magic/sky130A.tech, extraction style ngspice: areacap 12.37 aF/um2,
-* perimeter 40.99 aF/um -> 2 x (12.27 + 5.16) fF = 35 fF. ESTIMATE, not a kit device.
-.param cbp = 35f
-
 *---- sources ----
 VDDMA vddma 0 {vdd}
 VDDBA vddba 0 {vdd}
@@ -82,16 +77,6 @@ XTTPB tpb tphB tplB 0 corr_term
 XTTNB tnb tnhB tnlB 0 corr_term
 XMB ephB eplB enhB enlB tphB tplB tnhB tnlB vfhB vflB vghB vglB zb vddmb 0 corr_mult
 XBB irefb pd vref vfhB vflB vghB vglB ibab vddbb 0 corr_bias
-* MIM bottom-plate estimate at every pin (ESTIMATE, see params)
-CBPEPA epa 0 {cbp}
-CBPENA ena 0 {cbp}
-CBPTPA tpa 0 {cbp}
-CBPTNA tna 0 {cbp}
-CBPEPB epb 0 {cbp}
-CBPENB enb 0 {cbp}
-CBPTPB tpb 0 {cbp}
-CBPTNB tnb 0 {cbp}
-
 *---- probes ----
 .save v(za) v(zb) i(vza) i(vzb) i(vddma) i(vddba) v(xma.a1) v(vref)
 .save v(epa) v(sepa) v(tpb) v(stpb)

@@ -1,4 +1,5 @@
-* swreset: capture time constant, window on-resistance, reset residue, pedestal and B's parasitics of corr_sw + corr_bank (+ corr_amp at B)
+* swreset: capture time constant, window on-resistance, reset residue, pedestal steps, B's parasitics
+* and the long-to-short ratio of all that B holds, of corr_sw + corr_bank (+ corr_amp at B)
 
 *----------------------------------------------------------------
 * include
@@ -51,6 +52,9 @@ VSEL sel 0 pwl(0 {vdd} 50n {vdd} {50e-9+tdig} 0)
 VB2  b2 0 pwl(0 {vref} 10n {vref} 40n {vref+30e-9*slope} 60n {vref} 70n {vref} 100n {vref+30e-9*slope})
 VSEL2 sel2 0 pwl(0 0 50n 0 {50e-9+tdig} {vdd})
 VZ2  z2 0 dc {vref}
+* bank ratio probe (copy 3): as copy 2, with the bank
+VB3  b3 0 pwl(0 {vref} 10n {vref} 40n {vref+30e-9*slope} 60n {vref} 70n {vref} 100n {vref+30e-9*slope})
+IBA3 vdd iba3 dc {iref_ua*1u}
 
 *----------------------------------------------------------------
 * DUT
@@ -63,6 +67,14 @@ CL   out 0 2p
 XSW2 z2 b2 b72 vref 0 vdd 0 sel2 vdd vss corr_sw
 XAMP2 b2 out2 vref iba2 pd vdd vss corr_amp
 CL2  out2 0 2p
+* copy 3: the whole capacitance at B, short and long range (review finding R2: bank_ratio)
+XSW3 z2 b3 b73 vref 0 vdd 0 sel2 vdd vss corr_sw
+XBK3 b3 b73 vss corr_bank
+XAMP3 b3 out3 vref iba3 pd vdd vss corr_amp
+CL3  out3 0 2p
+* the route estimates of spice/corr_top.spice between the switch, the bank and the amp (CWB, CWB7)
+CR3  b3 0 20f
+CR73 b73 0 10f
 
 *----------------------------------------------------------------
 * probes
@@ -74,17 +86,29 @@ CL2  out2 0 2p
 * control
 *----------------------------------------------------------------
 .control
-save v(b) v(b7) v(z) v(zs) v(vref) v(xsw.ns) i(vb2) v(out)
+save v(b) v(b7) v(z) v(zs) v(vref) v(xsw.ns) i(vb2) i(vb3) v(out)
 tran 10p 205n
 * measures go to /dev/null: only the figures are printed as "name = number"
 * resid_uv: |V_B - VREF| as RST starts to fall (end of its 40 ns), long range
 meas tran vbr find v(b) at=42n > /dev/null
 meas tran vrr find v(vref) at=42n > /dev/null
 let resid_uv = abs(vbr - vrr)*1e6
-* ped_mv: B after window 1 minus B before it, Z at VREF, short range
+* ped_mv: B after window 1 minus B before it, Z at VREF, short range (window open and close)
 meas tran vbp0 find v(b) at=115n > /dev/null
 meas tran vbp1 find v(b) at=145n > /dev/null
 let ped_mv = (vbp1 - vbp0)*1e3
+* the steps of a capture at B, one by one (review finding L1), Z at VREF, short range:
+*   rst_step_mv    RST's fall at 100 ns: B after it (115 ns) less B while RST held it (99 ns)
+*   open_step_mv   the window's opening and its 5.4 ns of conduction: B at 125.5 ns, just
+*                  before WIN starts to fall, less B at 115 ns
+*   close_step_mv  the window's close: B at 145 ns less B at 125.5 ns
+*   ped_total_mv   all three: B at 145 ns less B at 99 ns (= the three steps' sum)
+meas tran vbr0 find v(b) at=99n > /dev/null
+meas tran vbw1 find v(b) at=125.5n > /dev/null
+let rst_step_mv = (vbp0 - vbr0)*1e3
+let open_step_mv = (vbw1 - vbp0)*1e3
+let close_step_mv = (vbp1 - vbw1)*1e3
+let ped_total_mv = (vbp1 - vbr0)*1e3
 * tau_ns: 63.2% of the Z step reached at B, window 2 open
 meas tran vbt0 avg v(b) from=174n to=175n > /dev/null
 let vb63 = vbt0 + 0.632*0.02
@@ -104,10 +128,24 @@ let cpar_ff = -ib2s/1e6*1e15
 * cpar_long_ff: likewise with the range gate on (B and B7's parasitics together)
 meas tran ib2l avg i(vb2) from=85n to=100n > /dev/null
 let cpar_long_ff = -ib2l/1e6*1e15
+* c_short_pf, c_long_pf: all that B holds (bank, switches, amp) in short and long range, and
+* bank_ratio = c_long / c_short, which the trim unit C_T makes 8 (review finding R2)
+meas tran ib3s avg i(vb3) from=25n to=40n > /dev/null
+meas tran ib3l avg i(vb3) from=85n to=100n > /dev/null
+let c_short_pf = -ib3s/1e6*1e12
+let c_long_pf = -ib3l/1e6*1e12
+let bank_ratio = ib3l/ib3s
+echo "c_short_pf = $&c_short_pf"
+echo "c_long_pf = $&c_long_pf"
+echo "bank_ratio = $&bank_ratio"
 echo "tau_ns = $&tau_ns"
 echo "ron_ohm = $&ron_ohm"
 echo "resid_uv = $&resid_uv"
 echo "ped_mv = $&ped_mv"
+echo "rst_step_mv = $&rst_step_mv"
+echo "open_step_mv = $&open_step_mv"
+echo "close_step_mv = $&close_step_mv"
+echo "ped_total_mv = $&ped_total_mv"
 echo "cpar_ff = $&cpar_ff"
 echo "cpar_long_ff = $&cpar_long_ff"
 .endc

@@ -89,6 +89,18 @@ def feedthrough_pct(v_inphase, v_tmpl, v_quiet):
     return 100.0 * (v_tmpl - v_quiet) / (v_inphase - v_quiet)
 
 
+# The amplifier's linear output range (architecture section 3, corr_amp): 0.25 V from each rail
+OUT_HEADROOM = 0.25
+
+
+def out_margin_mv(reads, vdd):
+    """Least distance (mV) of the readouts {name: OUT} from the amplifier's linear output range
+    [OUT_HEADROOM, vdd - OUT_HEADROOM]: negative when a readout lies outside it."""
+    if not reads:
+        raise RecordError("no readouts")
+    return 1e3 * min(min(v - OUT_HEADROOM, vdd - OUT_HEADROOM - v) for v in reads.values())
+
+
 def wake_ns(responses, d_ref=2000.0, tol=0.01, grid=25.0):
     """Least d after which the response stays within tol of its value at d_ref.
 
@@ -117,11 +129,22 @@ def wake_ns(responses, d_ref=2000.0, tol=0.01, grid=25.0):
 
 
 def s11_db(freq, z_in, f_lo=4.09e9, f_hi=4.61e9, z0=50.0):
-    """Worst S11 (dB) over [f_lo, f_hi] of a one-port of input impedance z_in, by scikit-rf."""
+    """Worst S11 (dB) over [f_lo, f_hi] of a one-port of input impedance z_in, by scikit-rf.
+
+    The sweep may be given in either order (review finding L5): the points are sorted by
+    frequency first, so a descending sweep gives the same figure as an ascending one.  A
+    frequency given twice, or a sweep that does not reach both band edges, is refused.
+    """
     import skrf
 
     freq = np.asarray(freq, dtype=float)
     z_in = np.asarray(z_in, dtype=complex)
+    if freq.shape != z_in.shape or freq.ndim != 1 or len(freq) < 2:
+        raise RecordError("frequency and impedance must be two equal columns of two or more points")
+    order = np.argsort(freq, kind="stable")
+    freq, z_in = freq[order], z_in[order]
+    if np.any(np.diff(freq) == 0):
+        raise RecordError("the sweep gives a frequency twice")
     if freq[0] > f_lo or freq[-1] < f_hi:
         raise RecordError(f"the sweep {freq[0]:.4g}..{freq[-1]:.4g} Hz does not cover "
                           f"{f_lo:.4g}..{f_hi:.4g} Hz")

@@ -17,11 +17,17 @@ from meas import timing
 Capture = namedtuple("Capture", "name k rng echo tmpl hold", defaults=(0.0,))
 
 PLANS = {
+    # the quiet capture gives the output offset at every corner (review finding L1)
     "capture": [Capture("in", 0, "short", 1.0, 1.0),
-                Capture("anti", 3, "short", -1.0, 1.0)],
+                Capture("anti", 3, "short", -1.0, 1.0),
+                Capture("quiet", 6, "short", 0.0, 0.0)],
+    # per mismatch sample: feedthrough (in, tmpl, quiet), the response (in, anti; review L4)
+    # and the quiet offsets of both ranges (quiet, quiet_long; review L1)
     "feedthrough": [Capture("in", 0, "short", 1.0, 1.0),
                     Capture("tmpl", 3, "short", 0.0, 1.0),
-                    Capture("quiet", 6, "short", 0.0, 0.0)],
+                    Capture("quiet", 6, "short", 0.0, 0.0),
+                    Capture("anti", 9, "short", -1.0, 1.0),
+                    Capture("quiet_long", 12, "long", 0.0, 0.0)],
     # the long captures are held 1 us more for the droop readout before the next RST
     "longrange": [Capture("short_in", 0, "short", 1.0, 1.0),
                   Capture("short_anti", 3, "short", -1.0, 1.0),

@@ -20,6 +20,11 @@ def _vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def _vref():
+    """The corner's VREF (signoff's param vref): the fixture's ideal source gives it."""
+    return float(os.environ["SIGNOFF_VREF"])
+
+
 def readouts(rec, plan, extra_ns=0.0):
     """{capture name: mean OUT over its readout} (V)."""
     return {c.name: extract.readout(rec, c.k, c.rng, extra_ns=extra_ns) for c in plan}
@@ -57,12 +62,22 @@ def capture(d):
         "response_mv": 1e3 * (v["in"] - v["anti"]),
         "power_mw": extract.power_mw(rec, t_rst, timing.readout(first.k, first.rng)[1], iref),
         "windows_short": passed(rec, first),
+        # review finding L1: the quiet capture's output offset, and OUT's distance from the
+        # edges of the amplifier's linear range over the three readouts
+        "quiet_offset_mv": 1e3 * (v["quiet"] - _vref()),
+        "out_margin_mv": extract.out_margin_mv(v, _vdd()),
     }
 
 
 def feedthrough(d):
+    """One mismatch sample: feedthrough, the response (review L4) and the quiet offsets of both
+    ranges with OUT's margin to the amplifier's linear range over all five readouts (L1)."""
     v = checked(read(d / "feedthrough.txt", TRACES), plans.PLANS["feedthrough"])
-    return {"feedthrough_pct": extract.feedthrough_pct(v["in"], v["tmpl"], v["quiet"])}
+    return {"feedthrough_pct": extract.feedthrough_pct(v["in"], v["tmpl"], v["quiet"]),
+            "response_mv": 1e3 * (v["in"] - v["anti"]),
+            "quiet_offset_mv": 1e3 * (v["quiet"] - _vref()),
+            "quiet_long_offset_mv": 1e3 * (v["quiet_long"] - _vref()),
+            "out_margin_mv": extract.out_margin_mv(v, _vdd())}
 
 
 def s11(d):
@@ -123,6 +138,8 @@ def longrange(d):
         "windows_long": passed(rec, by_name(plan, "long_in")),
         "r_long_mv": r_long,
         "r_short_mv": short,
+        "out_margin_mv": extract.out_margin_mv({**v, **{c + "_late": x for c, x in late.items()}},
+                                               _vdd()),
     }
 
 

@@ -1,25 +1,58 @@
-* corr_bank: capture bank of OkeStackCorrelator.
-* cap_mim_m3_1 units, top plates (c0) on B and B7, bottom plates (c1) on VSS.
-* C_U = 2 fF/um2 x (47.3 + 0.15)^2 um2 = 4.50 pF (tt): with R_Z + R_S + R_on ~ 0.75 kOhm
-* it sets tau_c = 3.5 ns; 8 C_U = 36 pF (budget 40 pF). Each unit is its own instance so
-* that each takes its own mismatch draw.
+* corr_bank: capture bank of OkeStackCorrelator. Drawn: layout/corr_bank.tcl.
+* cap_mim_m3_1, top plates (c0) on B and B7, bottom plates (c1) on VSS.
+* C_U: 2 x 2 sub-units of w=l=23.57 um (the kit's generator clips w and l at 30 um):
+*   4 x 1.1253 pF = 4.5011 pF at tt in ngspice (the kit model signoff loads,
+*   2 fF/um2 x (w + 0.15)^2; bench bank_cell at tt on this schematic), against 4.5030 pF of the
+*   single 47.3 um unit it replaces (-0.04%). With R_Z + R_S + R_on ~ 0.75 kOhm it sets
+*   tau_c = 3.5 ns; 8 C_U = 36 pF (budget 40 pF). Each sub-unit is its own instance so that each
+*   takes its own mismatch draw.
 * B7 = 7 C_U + a trim unit C_T that makes the long-range total 8x the short-range total with
-* B's parasitics included: C_T = 8 C_par(B) - C_par(B+B7, range gate on) = 8 x 197 - 521
-* = 1055 fF (bench swreset at tt: cpar_ff, cpar_long_ff; schematic, corr_amp at B). The
-* parasitics are junctions and gates that track the MIM only roughly: at ss_cold and ff_hot
-* the same bench wants 1195 and 946 fF, against 1176 and 934 fF of this MIM there, an error
-* of 0.05% of the long-range total.
+* B's parasitics included (review finding R2): C_T = 8 C_par(B) - C_par(B + B7, range gate on).
+* From the extracted corr_sw and corr_bank (swreset at tt, corr_amp schematic at B; C_T = 1.0552
+* pF then): c_short 4.9272 pF, c_long 39.133 pF, so 8 c_short - c_long = 0.2846 pF more is
+* needed; Magic counts each MIM 4.4% high (metal4 over metal3 under the MIM taken as wiring,
+* docs/failures.md), which the silicon does not have, so C_T is sized for the drawn parasitics
+* net of it: 0.2846 + 1.044 x 1.0552 = 1.386 pF; with corr_top's route estimates at B (20 fF)
+* and B7 (10 fF), 8 x 20 - 30 fF more: C_T = 1.516 pF, one full sub-unit (1.1253 pF) and one
+* 13.83 um capacitor (0.3909 pF). Its side is set in one place in layout/corr_bank.tcl
+* (variable wt) and here (XCT2).
+* The layout's dummies (both plates on VSS) are not in this schematic: LVS drops them.
 .subckt corr_bank B B7 VSS
-* short range: one unit at B
-XCU0 B  VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-* long range: seven units at B7
-XCU1 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-XCU2 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-XCU3 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-XCU4 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-XCU5 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-XCU6 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-XCU7 B7 VSS sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-* trim unit C_T = 2 fF/um2 x (22.82 + 0.15)^2 um2 = 1.055 pF; to be reset from extraction
-XCT  B7 VSS sky130_fd_pr__cap_mim_m3_1 w=22.82 l=22.82
+* short range: unit 0 at B, four sub-units
+XCU0A B  VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU0B B  VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU0C B  VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU0D B  VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+* long range: units 1 to 7 at B7, four sub-units each
+XCU1A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU1B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU1C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU1D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU2A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU2B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU2C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU2D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU3A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU3B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU3C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU3D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU4A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU4B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU4C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU4D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU5A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU5B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU5C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU5D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU6A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU6B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU6C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU6D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU7A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU7B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU7C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCU7D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+* trim unit C_T = 1.1253 + 0.3909 = 1.5162 pF at tt (kit model); 8 + C_T / C_U = 8.3369
+XCT1  B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+XCT2  B7 VSS sky130_fd_pr__cap_mim_m3_1 w=13.83 l=13.83
 .ends corr_bank

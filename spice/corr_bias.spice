@@ -1,6 +1,9 @@
 * corr_bias: bias of the multiplier's gates and of corr_amp (architecture section 3)
 *
-* IREF (10 uA into the pin) feeds an NMOS diode; mirrors copy it. Replicas of the multiplier's
+* IREF (10 uA into the pin) feeds an NMOS diode; its mirrors copy 0.8 of it (the diode is 2.5 um
+* wide against 2 um of each unit mirror: the current density of the replicas, and so the core's
+* V_ov, set for A_m on the drawn multiplier, docs/attempts/mult_gain.md); the figures below give
+* the unit currents of the design before that, each now 0.8 times as large. Replicas of the multiplier's
 * sub-circuits (same 2 um lvt fingers, 1/16 of each device) set the gate biases, so V_ov, V_DS0
 * and the stack current track process and temperature. Each of the four bias lines is driven by
 * a low-impedance follower stage of its own, held to its replica by a slow loop, so the
@@ -8,17 +11,18 @@
 * 3.1 kohm gate resistors (architecture budget: 1e-3 within 100 ns of PD falling at ss_cold).
 *
 * Lower half (VGL, VFL), NMOS source followers with a PMOS shunt (super source followers):
-* - replica: 10 uA from the PMOS mirror into GLR; from GLR, R_D (6.8 kohm) to FLR, the follower
+* - replica: 10 uA from the PMOS mirror into GLR; from GLR, R_D (5.6 kohm) to FLR, the follower
 *   copy (diode) at FLR, the core copy with its gates on GLR.
 * - VGL: lvt follower MSG (5 uA, gate P, body = source in its own pocket) onto the line. Its
 *   drain X is fed 5 uA and drives the PMOS shunt MHG onto VGL: a fall of VGL pulls X down and
 *   MHG up, so the line sees 1/(gm gm r), and MHG sources what the gates draw on wake-up.
-*   An OTA (lvt pair, 5 uA) sets P so that VGL = GLR; P carries a 72 fF MIM: without it the
-*   loop oscillated at tt (26 mV at VGL, biaswake tt).
-* - VFL: the same stage from P with 2 R_D (13.6 kohm) between the follower's source and the
+*   An OTA (lvt pair, 5 uA) sets P so that VGL = GLR; P carries a MIM behind a resistor (the
+*   loop's dominant pole and a zero; without a capacitor the loop oscillated at tt).
+* - VFL: the same stage from P with 2 R_D (11.2 kohm) between the follower's source and the
 *   line, carrying its 5 uA: VFL = VGL - 5 uA x 2 R_D = VGL - 10 uA x R_D, as FLR is to GLR.
 * - R_D sets the core's V_ov - V_DS0 = (V_GS,f - V_T) + I R_D: 6.8 kohm gave 103 mV and
-*   A_m 7.91 /V (multam tt, first cut); 8.5 kohm gave A_m 7.28 /V.
+*   A_m 7.91 /V (multam tt, first cut); 8.5 kohm gave A_m 7.28 /V; 5.6 kohm (res_high_po
+*   0.35 x 5.2 um) with the currents at 0.8, for the drawn multiplier (docs/failures.md 19).
 * Upper half (VGH, VFH), PMOS flipped voltage followers (FVF) from one gate node Q:
 * - replica: the FVF copy drives FHR, the follower copy (diode) at FHR, the core copy with its
 *   gates on the VGH line, 10 uA sunk at XR. An OTA holds XR at VREF through Q, so the upper
@@ -36,10 +40,10 @@
 * a stack of two off devices; the multiplier's stack holds four off lvt devices.
 * Branch currents from VDD at tt (iref 10 uA): NP 10, IBA 10, lower replica 10, lower lines
 * 2 x (5 + 5), lower OTA 5, upper replica 10 + 5, upper lines 2 x 5, upper OTA 5; with IREF
-* the block takes 92.3 uA (multam, tt; budget 100 uA); 104.1 uA at ff_hot (multam).
-* Wake-up (biaswake): the four lines within 1e-3 at 164.5 ns at ss_cold (MISSES the 100 ns
-* budget: P and the lower lines start only about 25 ns after PD falls); 163.4 ns before the
-* four-unit sinks below.
+* the block took 92.3 uA at 1.0 (multam, tt); at 0.8, 74.8 uA at tt and 85.4 uA at ff_hot
+* (multam; budget 100 uA).
+* Wake-up (biaswake): the four lines within 1e-3 at 155 ns at ss_cold (MISSES the 100 ns
+* budget; the loops' compensation, docs/failures.md 18 and 28).
 * Matching (template feedthrough, bench multft): the two halves' V_GF set V_DS0 of their cores,
 * and the capture reads their difference. .op sensitivities on multft's circuit at tt, per sigma
 * of each device's V_T: VGH - VFH moved 10.8 mV for XNQG (its 5 uA crosses 2 R_D) and 6.6 mV
@@ -49,7 +53,15 @@
 * sigma 3.38% after (within the spread of a 30-sample sigma; V_Z0 - VREF 15.1 -> 10.4 mV tt,
 * 48.5 -> 34.3 mV ff_hot, multam).
 
+* The block is corr_bias_core with the sense inputs of its two OTAs brought out (VGLS, the lower
+* OTA's input from VGL; XRS, the upper OTA's input from the replica node XR); corr_bias closes
+* both loops, and the biasloop bench breaks each there (review finding L2), as amploop breaks the
+* amplifier at INN, without changing the operating point.
 .subckt corr_bias IREF PD VREF VFH VFL VGH VGL IBA VDD VSS
+Xcore IREF PD VREF VFH VFL VGH VGL IBA VDD VSS VGL XR XR corr_bias_core
+.ends corr_bias
+
+.subckt corr_bias_core IREF PD VREF VFH VFL VGH VGL IBA VDD VSS VGLS XR XRS
 
 * ---- power-down inverter ----
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,19 +69,19 @@ XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 
 
 * ---- reference: NMOS diode takes IREF; W/L = 4, V_ov near 0.15 V; small gates (4 x 1 um2
 * of unit area on IREF's node) so that IREF charges the node in a few ns on wake-up ----
-XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
+XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 nf=2 l=0.5 ad=0.36 as=0.73 pd=3.1 ps=5.58
 XMNPD IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS to PMOS mirror, 10 uA
 XMN1 NP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 XMP0 NP NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 XMPPD NP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IBA: 10 uA out of the pin
-XMPI IBA NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
+XMPI IBA NP VDD VDD sky130_fd_pr__pfet_01v8 w=10 nf=2 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=20.6
 
 * ---- lower replica: 10 uA into GLR, R_D, follower copy (diode), core copy (gates on GLR) ----
 XMPB1 GLR NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 XGLPD GLR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDL GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XRDL GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
 XFL FLR FLR BL BL sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTLA BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
 XTLB BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
@@ -78,13 +90,18 @@ XTLB BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5
 * near 0.8 V at ss_cold), 5 uA; VGL on the output side (P falls as VGL rises) ----
 XMNTL TLL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML3 OLN GLR TLL VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.5 ad=1 as=1.2 pd=5 ps=6
-XML4 P VGL TLL VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.5 ad=1 as=1.2 pd=5 ps=6
+XML4 P VGLS TLL VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.5 ad=1 as=1.2 pd=5 ps=6
 XML5 OLN OLN VDDH VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML6 P OLN VDDH VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOLPD OLN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPPD P PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole at P (MIM to VSS)
-XCP P VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* dominant pole at P, with a zero: 8 x 8 um of MIM (about 0.13 pF) behind res_high_po 0.35 x 24 um.
+* At 72 fF alone (6 x 6) the loop read 43 deg at 69 MHz and VGL overshot 31% (biasloop tt, review
+* finding L2); 0.29 pF alone gave 76 deg but P, slewing from VSS on 4 uA, woke the IP in 250 ns at
+* ss_cold (limit 250). With the zero: 82, 89 and 68 deg at tt, ss_cold and ff_hot (biasloop) on
+* less than half the capacitance.
+XCP PZ VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRZP P PZ VSS sky130_fd_pr__res_high_po w=0.35 l=24
 
 * ---- VGL: super source follower; MSG at MDR's current density (half width, 5 uA) ----
 XMXG XG NP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,8 +119,8 @@ XVGLPD VGL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMXF XF NP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKF XF PDB YF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSF YF P SF SF sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.5 ad=1 as=1.2 pd=5 ps=6
-XRF1 SF SFM VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
-XRF2 SFM VFL VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XRF1 SF SFM VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
+XRF2 SFM VFL VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
 XMHF VFL XF VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNSF VFL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 XXFPD XF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,7 +130,7 @@ XVFLPD VFL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XSWH VDDH PD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.5 as=4.6 pd=24 ps=32
 
 * ---- upper replica: FVF copy drives FHR; follower copy (diode), core copy (gates on VGH) ----
-XM1R XQR Q FHR VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1R XQR Q FHR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2R FHR XQR VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 5 uA sink of the replica FVF: the same four-unit stack as XNQF and XNQG, so that M1R, M1F
 * and M1G run at one current and VFH = FHR holds.
@@ -129,7 +146,7 @@ XTHB HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 p
 XMNS1 XR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 
 * ---- VFH: FVF copy from Q, 5 uA ----
-XM1F XQF Q VFH VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1F XQF Q VFH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2F VFH XQF VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 5 uA sink: four units of the reference's own finger (w=1 l=0.5), two in parallel by two in
 * series, W/L = 2 as one unit, four times its gate area: sigma(V_T) falls from 4.7 mV to 2.4 mV.
@@ -142,9 +159,9 @@ XXQFPD XQF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XVFHPD VFH PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- VGH: FVF copy from Q with 2 R_D between the line and the follower's source SH ----
-XM1G XQG Q SH VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH1 VGH SHM VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
-XRH2 SHM SH VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XM1G XQG Q SH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRH1 VGH SHM VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
+XRH2 SHM SH VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
 XM2G VGH XQG VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 5 uA sink through 2 R_D: it alone sets VGH - SH = 68 mV, the upper half's V_GF, whose
 * mismatch dominated the template feedthrough (10.8 mV of VGH - VFH per sigma with one w=1
@@ -181,7 +198,7 @@ XDS8 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
 * XR rises: the FVF is non-inverting) ----
 XMNT TL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1 O1N VREF TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XM2 Q XR TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM2 Q XRS TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XML1 O1N O1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XML2 Q O1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XO1PD O1N PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -189,7 +206,8 @@ XQPD Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * XR to VSS in power-down: with O1N pulled up and XM1's gate on VREF, XM2 is the path's only
 * off standard-threshold device (30 uA at ff_hot through XM1, XM2 and XQPD without it)
 XXRPD XR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole at Q (MIM to VSS)
-XCC Q VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* dominant pole at Q (MIM to VSS): 10 x 10 um, about 0.2 pF. At 72 fF the loop's margin was
+* 70 deg at 41 MHz but VGH overshot 19% (biasloop tt); at 0.2 pF, 86 deg at 21 MHz and 7%
+XCC Q VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-.ends corr_bias
+.ends corr_bias_core

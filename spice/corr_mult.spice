@@ -19,16 +19,16 @@
 * - bias resistors 3.1 kohm (res_high_po w=0.35 l=2.4): with C_C = 2 pF the gate corner is
 *   26 MHz, far below the pulse's 4.09 GHz lower edge; tau = 6 ns. At 4.35 GHz the resistor
 *   shunts the gate by 12 fF of quadrature admittance next to the 2 pF coupling.
-* Junction areas: 2 um fingers, 9 diffusion strips of 2 um x 0.5 um a side (estimate).
-* Pocket estimates: p-well 14 um x 5 um (70 um2, 38 um), DNW 16 um x 7 um (112 um2, 46 um).
-* Kit diodes are given area=0 and the area's capacitance folded into perim: the kit's
-* pw2dn/ps2dn models carry rs = 9e-10 with area in um2, so ngspice puts a series conductance
-* of area/9e-10 (8e10 S for 70 um2) in each diode; its round-off (uA) stopped every transient
-* ("timestep too small"). Equivalent perimeters from .op of the kit diodes at tt:
-*   pw2dn at 0.9 V reverse: 0.279 fF/um2, 0.374 fF/um -> 38 + 70 x 0.746 = 90 um (30.4 fF)
-*   ps2dn at 1.8 V reverse: 0.0376 fF/um2, 0.817 fF/um -> 46 + 112 x 0.046 = 51 um (41.7 fF)
-* With area=0 the kit diode also carries no DC current (reverse leakage of fA is lost, and a
-* forward-biased pocket would not conduct): none is forward-biased in operation.
+* Junction areas: 2 um fingers, 9 diffusion strips of 2 um x 0.5 um a side (estimate; the
+* extraction gives each finger's own).
+* Drawn (layout/corr_mult.tcl): each triode core as two halves w=16 nf=8 on diagonals of a
+* 2 x 4 common-centroid array, each half, each follower and each dummy in its own DNW pocket;
+* LVS merges the halves' parallel fingers into the single devices below.
+* Deep n-well junctions: Magic extracts no pw2dn/ps2dn diode, so none is written here. Those on
+* ports (Z, VSS pockets to VDD, every DNW to the substrate) are in corr_top.spice; those on the
+* follower sources A1, A3, B2, B4 are in the project's own extraction. Drawn pockets
+* (build/layout/corr_mult.pockets): core halves p-well 25.9 um2 / 20.5 um, DNW 51.2 um2 /
+* 28.7 um; followers p-well 43.2 um2 / 28.2 um, DNW 76.4 um2 / 36.4 um.
 
 .subckt corr_mult EPH EPL ENH ENL TPH TPL TNH TNL VFH VFL VGH VGL Z VDD VSS
 
@@ -47,25 +47,6 @@ XMT2 B2 TNL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=1
 * I4: follower ENL, core TPL
 XMF4 Z ENL B4 B4 sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
 XMT4 B4 TPL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
-
-* ---- deep n-well junctions: p-well pocket (anode = source/body) to DNW (VDD) ----
-XDW1 A1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW2 Z VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW3 A3 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW4 Z VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW5 B2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW6 VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW7 B4 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-XDW8 VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=90
-* ---- DNW to substrate, one a pocket ----
-XDS1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS4 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS5 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS6 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS7 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
-XDS8 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=51
 
 * ---- gate bias resistors, 3.1 kohm each, body on VSS ----
 XRB1 EPH VFH VSS sky130_fd_pr__res_high_po w=0.35 l=2.4

@@ -4,10 +4,14 @@
 * The switch NMOS are nfet_01v8_lvt in one deep n-well pocket, p-well (body) at VREF: their
 * channels sit near VREF, so no body effect and no junction bias at B. DNW at VDD.
 * Logic (NAND3, inverters) is standard-threshold: each VDD-to-VSS path has an off device.
+* Drawn: layout/corr_sw.tcl. The pocket's junctions (pw2dn VREF-VDD, ps2dn VSS-VDD) touch only
+* ports and are in corr_top.spice, not here: Magic extracts no DNW diode, so LVS would find them
+* in the schematic only. The pocket's drawn areas are in build/layout/corr_sw.pockets.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um), one strip per side.
 * rs_l: length of R_S (res_generic_po, w = 2 um, 24.8 Ohm/um at tt): 21.4 um = 531 Ohm, so
-* that R_Z (150 Ohm, the multiplier) + R_S + R_on (~40 Ohm) ~ 0.71 kOhm with C_U and the
-* parasitics of B and of the window's far side (~4.9 pF) gives tau_c = 3.5 ns.
+* that R_Z (150 Ohm, the multiplier) + R_S + R_on (30 Ohm at tt, sw_cell on the extracted cell)
+* ~ 0.71 kOhm with C_U and the parasitics of B and of the window's far side (~4.9 pF) gives
+* tau_c = 3.5 ns.
 .subckt corr_sw Z B B7 VREF WIN EN RST SEL VDD VSS rs_l=21.4
 * ---- series resistor R_S ----
 XRS  Z ns sky130_fd_pr__res_generic_po w=2 l={rs_l}
@@ -30,15 +34,6 @@ XMGN B seld B7 VREF sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.
 XMGP B selb B7 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * B7 held at VREF in short range
 XMHN B7 selb VREF VREF sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* ---- deep n-well pocket of the switch NMOS (about 30 x 22 um p-well, DNW 2 um beyond) ----
-* area=0 with the area's capacitance folded into perim, as in corr_mult: the kit's pw2dn and
-* ps2dn carry rs = 9e-10 with area in um2, a series conductance of area/9e-10 whose round-off
-* put 47 uA of false current into VREF in the pdcurrent bench (docs/failures.md).
-*   pw2dn, 0.9 V reverse: 104 + 660 x 0.279/0.374 = 596 um (about 223 fF)
-*   ps2dn, 1.8 V reverse: 120 + 884 x 0.0376/0.817 = 161 um (about 131 fF)
-XDPW VREF VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=596
-XDSB VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=161
 
 * ---- window gate: gn = WIN.EN.not(RST), gp = not(gn) ----
 * RST buffer: rstb = not(RST); rstd = RST, sized to drive the reset gate (~100 fF)

@@ -13,8 +13,17 @@
 *   .model corr_seq_vlog d_cosim simulation="ivlng" delay=200p sim_args=["<root>/build/rtl/corr_seq_cosim.vvp"]
 * Only leaf cells are listed in signoff's library; this file holds corr_top alone.
 *
-* Capacitors named CW* are wire-load ESTIMATES on block ports, not extracted: each stays until
-* its block is drawn and extracted (architecture section 7).
+* Capacitors named CW* are wire-load ESTIMATES of the routes between cells, not extracted: the
+* drawn cells (corr_term, corr_mult, corr_sw, corr_bank) bring their own wiring, MIM bottom plates
+* and junctions in their extracted netlists; the routes that join them are not drawn yet.
+* Capacitors named CJ* are the deep n-well junctions of the drawn pockets whose p-well is a port
+* of its cell (Z, VREF, VSS): Magic extracts each pocket as overlap capacitance only (p-well to
+* DNW 120 aF/um2; DNW area 120 aF/um2), so each CJ* is the kit diode's capacitance less that,
+* from the drawn areas and perimeters (build/layout/CELL.pockets, written by layout/CELL.tcl):
+*   pw2dn at 0.9 V reverse: 0.279 fF/um2 + 0.374 fF/um (kit diode .op, docs/failures.md 1)
+*   ps2dn at 1.8 V reverse: 0.0376 fF/um2 + 0.817 fF/um
+* The pockets on inner nodes (corr_mult's A1, A3, B2, B4) are in corr_mult's own extraction
+* (make extract, layout/pex.py).
 
 .subckt corr_top VDD VSS ECHO_P ECHO_N TMPL_P TMPL_N VREF IREF RST WIN CLK RANGE PD OUT DONE
 
@@ -41,13 +50,13 @@ AOUT [done_d sel_d en_d] [DONE SEL EN] corr_seq_dac
 .model corr_seq_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f
 + t_rise=100p t_fall=100p
 
-* ---- wire-load estimates (not extracted) ----
-* each input pin: the two MIM bottom plates of corr_term (the kit model has none) and the route
-CWEP ECHO_P VSS 45f   $ estimate: MIM bottom plates 35 fF (magic tech m3 area and perimeter cap) + route 10 fF
-CWEN ECHO_N VSS 45f   $ estimate: as CWEP
-CWTP TMPL_P VSS 45f   $ estimate: as CWEP
-CWTN TMPL_N VSS 45f   $ estimate: as CWEP
-* each multiplier gate: MIM top plate to gate, a short run
+* ---- wire-load estimates of the routes between cells (not extracted) ----
+* each input pin: its route to corr_term (the MIM bottom plates are in corr_term's extraction)
+CWEP ECHO_P VSS 10f   $ estimate: route
+CWEN ECHO_N VSS 10f   $ estimate: route
+CWTP TMPL_P VSS 10f   $ estimate: route
+CWTN TMPL_N VSS 10f   $ estimate: route
+* each multiplier gate: corr_term's MIM top plate to corr_mult's gate port, a short run
 CWG1 EPH VSS 3f       $ estimate
 CWG2 EPL VSS 3f       $ estimate
 CWG3 ENH VSS 3f       $ estimate
@@ -57,8 +66,17 @@ CWG6 TPL VSS 3f       $ estimate
 CWG7 TNH VSS 3f       $ estimate
 CWG8 TNL VSS 3f       $ estimate
 CWZ  Z  VSS 10f       $ estimate: Z from the multiplier to the switch
-CWB  B  VSS 20f       $ estimate: B to the bank, the reset switch and the amp
-CWB7 B7 VSS 10f       $ estimate: B7 to the bank
+CWB  B  VSS 20f       $ estimate: B from the switch to the bank and the amp
+CWB7 B7 VSS 10f       $ estimate: B7 from the switch to the bank
 CWO  OUT VSS 10f      $ estimate: OUT route
+
+* ---- deep n-well junctions of pockets on ports, kit less Magic (estimates, see the header) ----
+* corr_mult: the four core-half pockets of XMT1 and XMT3 (body Z), p-well 25.88 um2, 20.50 um each
+CJZ  Z  VDD 47.1f     $ estimate: 4 x (0.159 x 25.88 + 0.374 x 20.50) fF
+* corr_mult: pw2dn of its VSS pockets (XMT2, XMT4 halves, eight dummies) and ps2dn of all twenty
+CJMS VSS VDD 583f     $ estimate: 164 fF pw2dn + 419 fF ps2dn
+* corr_sw: the switch pocket, p-well (body) at VREF, 203.71 um2, 66.54 um; DNW 457.90 um2, 88.10 um
+CJSR VREF VDD 57.3f   $ estimate: 0.159 x 203.71 + 0.374 x 66.54 fF
+CJSS VSS VDD 34.2f    $ estimate: ps2dn 0.0376 x 457.90 + 0.817 x 88.10 less 0.120 x 457.90 fF
 
 .ends corr_top

@@ -203,6 +203,29 @@ def test_s11_known_answers():
     assert extract.s11_db(f, z) == pytest.approx(expected, abs=0.05)
 
 
+def test_s11_either_order_of_the_sweep_gives_one_figure():
+    """Review finding L5: a descending sweep was refused as not covering the band."""
+    f = np.linspace(4.0e9, 4.7e9, 71)
+    z = 1.0 / (1.0 / 50.0 + 2j * np.pi * f * 0.3e-12)
+    up = extract.s11_db(f, z)
+    assert extract.s11_db(f[::-1], z[::-1]) == up
+    shuffled = np.random.default_rng(7).permutation(len(f))
+    assert extract.s11_db(f[shuffled], z[shuffled]) == up
+
+
+def test_s11_repeated_frequency_raises():
+    f = np.linspace(4.0e9, 4.7e9, 71)
+    f[10] = f[9]
+    with pytest.raises(RecordError, match="twice"):
+        extract.s11_db(f, np.full(f.shape, 50.0 + 0j))
+
+
+def test_s11_descending_sweep_short_of_the_band_raises():
+    f = np.linspace(4.7e9, 4.2e9, 51)
+    with pytest.raises(RecordError, match="cover"):
+        extract.s11_db(f, np.full(f.shape, 50.0 + 0j))
+
+
 def test_s11_band_not_covered_raises():
     f = np.linspace(4.2e9, 4.7e9, 51)
     with pytest.raises(RecordError, match="cover"):
@@ -245,10 +268,11 @@ def test_plans_read_each_capture_before_the_next_reset():
 def post_capture(tmp_path, monkeypatch, capsys, v_in, v_anti):
     """Run the capture post script on a synthetic record; return what it printed."""
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
     monkeypatch.setenv("SIGNOFF_IREF_UA", "10")
     extra = (("vdd", 1.8), ("ivdd", -1e-3), ("vref", 0.9), ("ivref", 0.0), ("iref", 0.7))
-    plan_record(tmp_path / "capture.txt", plans.PLANS["capture"], {"in": v_in, "anti": v_anti},
-                extra=extra)
+    plan_record(tmp_path / "capture.txt", plans.PLANS["capture"],
+                {"in": v_in, "anti": v_anti, "quiet": 0.88}, extra=extra)
     assert post.main(["post", "capture", str(tmp_path)]) == 0
     return capsys.readouterr().out
 
@@ -256,6 +280,8 @@ def post_capture(tmp_path, monkeypatch, capsys, v_in, v_anti):
 def test_post_capture_prints_figures(tmp_path, monkeypatch, capsys):
     out = post_capture(tmp_path, monkeypatch, capsys, 0.95, 0.93)
     assert "response_mv = 20" in out and "windows_short = 1" in out and "power_mw = 1.80" in out
+    # quiet readout 0.88 V against VREF 0.9 V; the nearest edge of 0.25..1.55 V is 0.63 V away
+    assert "quiet_offset_mv = -20" in out and "out_margin_mv = 600" in out
 
 
 def test_post_capture_order_of_runs_keeps_the_sign(tmp_path, monkeypatch, capsys):
@@ -301,18 +327,37 @@ def test_post_wakeup_from_records(tmp_path, monkeypatch):
     assert figures["settled_mv"] == pytest.approx(15.0 * (1 - math.exp(-2000 / 60)), rel=1e-9)
 
 
+FT_READS = {"in": 0.96, "tmpl": 0.903, "quiet": 0.9, "anti": 0.84, "quiet_long": 0.95}
+
+
 def test_post_feedthrough_known_answer(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    plan_record(tmp_path / "feedthrough.txt", plans.PLANS["feedthrough"],
-                {"in": 0.96, "tmpl": 0.903, "quiet": 0.9})
-    assert post.feedthrough(tmp_path)["feedthrough_pct"] == pytest.approx(5.0)
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    plan_record(tmp_path / "feedthrough.txt", plans.PLANS["feedthrough"], FT_READS)
+    figures = post.feedthrough(tmp_path)
+    assert figures["feedthrough_pct"] == pytest.approx(5.0)
+    # review findings L4 and L1: the sample's response, the quiet offsets of both ranges and
+    # the least distance to the linear range 0.25..1.55 V (the anti readout, 0.59 V from 0.25)
+    assert figures["response_mv"] == pytest.approx(120.0)
+    assert figures["quiet_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["quiet_long_offset_mv"] == pytest.approx(50.0)
+    assert figures["out_margin_mv"] == pytest.approx(590.0)
+
+
+def test_out_margin_is_negative_outside_the_linear_range():
+    assert extract.out_margin_mv({"a": 0.2, "b": 0.9}, 1.8) == pytest.approx(-50.0)
+    assert extract.out_margin_mv({"a": 1.6}, 1.8) == pytest.approx(-50.0)
+    with pytest.raises(RecordError):
+        extract.out_margin_mv({}, 1.8)
 
 
 def test_post_feedthrough_without_en_prints_no_figure(tmp_path, monkeypatch, capsys):
     """A sequencer that never armed leaves OUT at its pedestal: no figure from that noise."""
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
     path = plan_record(tmp_path / "feedthrough.txt", plans.PLANS["feedthrough"],
-                       {"in": 0.9001, "tmpl": 0.9002, "quiet": 0.9})
+                       {"in": 0.9001, "tmpl": 0.9002, "quiet": 0.9, "anti": 0.8999,
+                        "quiet_long": 0.9})
     rec = read(path)
     write(path, [("time", rec["time"]), ("out", rec["out"]), ("win", rec["win"]),
                  ("en", np.zeros_like(rec["en"])), ("rst", rec["rst"])])

@@ -1,0 +1,314 @@
+# corr_mult: the stacked multiplier core, drawn in Magic (architecture sections 3, 4 and 7).
+# Run by `make layout` in build/layout: writes corr_mult.mag, corr_mult.gds and corr_mult.pockets.
+#
+# Floorplan (y up, um, origin at the centre of the triode quad):
+#   y = +19.5   DUM  XMF1  XMF3  DUM       followers, upper pair (drain VDD), bias R above
+#   y =  +6.5   DUM  T2a T1a T3a T4a  DUM  triode quad, two halves a core (w=16 nf=8 each)
+#   y =  -6.5   DUM  T4b T3b T1b T2b  DUM  on diagonals: all four cores share the array's centroid
+#   y = -19.5   DUM  XMF2  XMF4  DUM       followers, lower pair (drain Z), bias R below
+# Every NMOS (dummies too) sits in its own deep n-well pocket (dnwell 6.3 um apart), its
+# p-well tied to its source by li through the device's own p-tap ring; DNW rings at VDD.
+# Z is the met2 spine on x = 0 between the four Z-body pockets (equal stubs) and the lower
+# followers' drains; A1, A3 run in the centre gap (met3/met4, crossing once), B2, B4 in the
+# gaps beside the centre columns. Core gate tracks (met1) run in the channel at y = 0, the
+# anti-phase ones kept apart; TPH and TNH end in their bias resistors laid along the channel,
+# TPL and TNL in resistors beyond the left dummies; follower gates go straight to resistors
+# above and below their rows. Source/drain met1 covers 45% of each strip (viasrc/viadrn 45),
+# enough for the via rows at +-0.25 um: less strip-to-strip capacitance on A1..B4 (the
+# extraction read 3.5 fF less on each). Metal: met1 gates and rails, met2 source/drain bars
+# and Z, met3/met4 A and B routes.
+
+set cell corr_mult
+# a view left by an earlier run would be loaded and drawn over: start from an empty cell
+file delete -force $cell.mag
+load $cell
+snap internal
+
+proc fm {v} { return [format "%.3fum" $v] }
+proc R {layer x1 y1 x2 y2} {
+    box [fm $x1] [fm $y1] [fm $x2] [fm $y2]
+    paint $layer
+}
+# contacts with their metal pads (0.03 um or more on every side)
+proc V1 {x y} { R metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+                R metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+                R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+proc V2 {x y} { R metal2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+                R metal3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+                R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
+proc V3 {x y} { R metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+                R metal4 [expr {$x-0.23}] [expr {$y-0.23}] [expr {$x+0.23}] [expr {$y+0.23}]
+                R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
+# wires: horizontal (H) and vertical (W) of width w centred on their line
+proc H {layer y x1 x2 {w 0.3}} { R $layer [expr {min($x1,$x2)-$w/2}] [expr {$y-$w/2}] [expr {max($x1,$x2)+$w/2}] [expr {$y+$w/2}] }
+proc W {layer x y1 y2 {w 0.3}} { R $layer [expr {$x-$w/2}] [expr {min($y1,$y2)-$w/2}] [expr {$x+$w/2}] [expr {max($y1,$y2)+$w/2}] }
+
+set pockets {}
+# One pocket: nfet_01v8_lvt with nf 2 um fingers and its p-tap ring at (cx, cy), the DNW
+# around it, the body tied to the source strips, gate contacts joined into a C on side gs
+# (+1 right, -1 left), source vias (even strips) at cy + 0.25 sy, drain vias (odd strips) at
+# cy - 0.25 sy, each row of vias on a met2 bar; the DNW ring's li strapped by mcon on side rs
+# (+1 top, -1 bottom), under the VDD rail. Returns the gate corner (x, y) for the stub.
+proc pocket {name body nf cx cy gs sy rs} {
+    global pockets
+    set xs [expr {0.24*$nf}]
+    # the device, its cell moved to centre on (cx, cy)
+    box [fm $cx] [fm $cy] [fm $cx] [fm $cy]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 2 l 0.15 nf $nf guard 1 viasrc 45 viadrn 45
+    select cell $name
+    move to [fm [expr {$cx-$xs-0.835}]] [fm [expr {$cy-2.05}]]
+    select clear
+    # isolated p-well inside the ring, DNW and its nwell ring (kit procedure)
+    set px [expr {$xs+0.955}]; set py 2.25
+    R pwell [expr {$cx-$px}] [expr {$cy-$py}] [expr {$cx+$px}] [expr {$cy+$py}]
+    set dx [expr {$px+1.03}]; set dy [expr {$py+1.03}]
+    box [fm [expr {$cx-$dx}]] [fm [expr {$cy-$dy}]] [fm [expr {$cx+$dx}]] [fm [expr {$cy+$dy}]]
+    sky130::deep_nwell_draw
+    set yl [expr {$cy+$rs*($dy+0.03)}]
+    R mcon [expr {$cx-$dx+1.0}] [expr {$yl-0.085}] [expr {$cx+$dx-1.0}] [expr {$yl+0.085}]
+    lappend pockets [format "%s %s %.2f %.2f %.2f %.2f" $name $body \
+        [expr {4*$px*$py}] [expr {4*($px+$py)}] [expr {4*$dx*$dy}] [expr {4*($dx+$dy)}]]
+    # body: li from the ring to the outer source strips
+    R locali [expr {$cx-$xs-0.6}] [expr {$cy-0.3}] [expr {$cx-$xs+0.05}] [expr {$cy+0.3}]
+    R locali [expr {$cx+$xs-0.05}] [expr {$cy-0.3}] [expr {$cx+$xs+0.6}] [expr {$cy+0.3}]
+    # gate: top and bottom contact rows joined by a met1 C on side gs
+    set gx [expr {$cx+$gs*($xs+0.5)}]
+    R metal1 [expr {$cx-$xs+0.095}] [expr {$cy+1.16}] [expr {$cx+$xs-0.095}] [expr {$cy+1.45}]
+    R metal1 [expr {$cx-$xs+0.095}] [expr {$cy-1.45}] [expr {$cx+$xs-0.095}] [expr {$cy-1.16}]
+    R metal1 [expr {min($gx,$cx+$gs*$xs)-0.15}] [expr {$cy+1.16}] [expr {max($gx,$cx+$gs*$xs)+0.15}] [expr {$cy+1.45}]
+    R metal1 [expr {min($gx,$cx+$gs*$xs)-0.15}] [expr {$cy-1.45}] [expr {max($gx,$cx+$gs*$xs)+0.15}] [expr {$cy-1.16}]
+    R metal1 [expr {$gx-0.15}] [expr {$cy-1.5}] [expr {$gx+0.15}] [expr {$cy+1.5}]
+    # source and drain vias and bars
+    set ys [expr {$cy+0.25*$sy}]; set yd [expr {$cy-0.25*$sy}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx-$xs+0.48*$k}]
+        if {$k % 2 == 0} { V1 $x $ys } else { V1 $x $yd }
+    }
+    H metal2 $ys [expr {$cx-$xs}] [expr {$cx+$xs}] 0.3
+    H metal2 $yd [expr {$cx-$xs+0.48}] [expr {$cx+$xs-0.48}] 0.3
+    return [list $gx [expr {$cy+1.295}] [expr {$cy-1.295}] $ys $yd $xs]
+}
+# A dummy: source, drain, gate and body joined (dropped by LVS as shorted), tied to VSS
+# through its source bar; gate C on the right.
+proc dummy {name nf cx cy rs} {
+    lassign [pocket $name VSS $nf $cx $cy 1 1 $rs] gx gt gb ys yd xs
+    set xl [expr {$cx-$xs-0.5}]
+    H metal2 $ys $xl [expr {$cx+$xs}]
+    H metal2 $yd $xl [expr {$cx+$xs}]
+    W metal2 $xl $ys $yd 0.3
+    H metal2 $ys $cx $gx
+    V1 $gx $ys
+    return [list $ys $yd]
+}
+
+# ---------------- placement ----------------
+set vss_x 28.5
+# triode quad, row r0 (y = 6.5): sources at y 6.75, drains at 6.25, gates exit down (right C)
+# row r1 (y = -6.5): sources at -6.75, drains at -6.25, gates exit up (left C)
+set g_c0r0 [pocket XMT2a VSS 8 -21.3  6.5  1  1  1]
+set g_c1r0 [pocket XMT1a Z   8  -7.1  6.5  1  1  1]
+set g_c2r0 [pocket XMT3a Z   8   7.1  6.5  1  1  1]
+set g_c3r0 [pocket XMT4a VSS 8  21.3  6.5  1  1  1]
+set g_c0r1 [pocket XMT4b VSS 8 -21.3 -6.5 -1 -1 -1]
+set g_c1r1 [pocket XMT3b Z   8  -7.1 -6.5 -1 -1 -1]
+set g_c2r1 [pocket XMT1b Z   8   7.1 -6.5 -1 -1 -1]
+set g_c3r1 [pocket XMT2b VSS 8  21.3 -6.5 -1 -1 -1]
+# followers: upper pair sources at 19.25, drains (VDD) at 19.75; lower pair sources at -19.25,
+# drains (Z) at -19.75; gate C on the side toward the centre
+set g_f1 [pocket XMF1 A1 16 -9.1  19.5  1 -1  1]
+set g_f3 [pocket XMF3 A3 16  9.1  19.5 -1 -1  1]
+set g_f2 [pocket XMF2 B2 16 -9.1 -19.5  1  1 -1]
+set g_f4 [pocket XMF4 B4 16  9.1 -19.5 -1  1 -1]
+# dummies at the ends of every row
+lassign [dummy DUMQ1 8 -35.5  6.5  1] dq1s
+lassign [dummy DUMQ2 8  35.5  6.5  1] dq2s
+lassign [dummy DUMQ3 8 -35.5 -6.5 -1] dq3s
+lassign [dummy DUMQ4 8  35.5 -6.5 -1] dq4s
+dummy DUMF1 16 -27.3  19.5  1
+dummy DUMF2 16  27.3  19.5  1
+dummy DUMF3 16 -27.3 -19.5 -1
+dummy DUMF4 16  27.3 -19.5 -1
+
+# ---------------- Z: spine on x = 0 ----------------
+H metal2  6.75  -5.18  5.18
+H metal2 -6.75  -5.18  5.18
+H metal2 -19.75 -5.74  5.74
+W metal2 0 6.75 -19.75
+
+# ---------------- A1, A3: centre gap ----------------
+# A1: XMF1 source (19.25) -> met3 x -1.6 -> T1a drain (6.25) -> jog at y 2.0 -> met4 x 0.8 -> T1b drain (-6.25)
+H metal2 19.25 -5.26 -1.6
+H metal2  6.25 -5.66 -1.6
+V2 -1.6 19.25
+V2 -1.6  6.25
+W metal3 -1.6 19.25 2.0
+H metal3 2.0 -1.6 0.8
+V3 0.8 2.0
+W metal4 0.8 2.0 -6.25
+H metal2 -6.25 0.8 5.66
+V2 0.8 -6.25
+V3 0.8 -6.25
+# A3: XMF3 source (19.25) -> met4 x 1.6 -> T3a drain (6.25) -> jog at y -2.0 -> met3 x -0.8 -> T3b drain (-6.25)
+H metal2 19.25 1.6 5.26
+H metal2  6.25 1.6 5.66
+V2 1.6 19.25
+V3 1.6 19.25
+V2 1.6  6.25
+V3 1.6  6.25
+W metal4 1.6 19.25 -2.0
+V3 1.6 -2.0
+H metal3 -2.0 1.6 -0.8
+W metal3 -0.8 -2.0 -6.25
+H metal2 -6.25 -5.66 -0.8
+V2 -0.8 -6.25
+
+# ---------------- B2, B4: gaps beside the centre columns ----------------
+# B2: T2a drain (-21.3, 6.25) -> met3 x -15.0 -> XMF2 source (-19.25); met3 y -12.5 -> x 13.2 -> T2b drain (21.3, -6.25)
+H metal2 6.25 -19.86 -15.0
+V2 -15.0 6.25
+W metal3 -15.0 6.25 -19.25
+H metal2 -19.25 -15.0 -12.94
+V2 -15.0 -19.25
+H metal3 -12.5 -15.0 13.2
+W metal3 13.2 -12.5 -6.25
+H metal2 -6.25 13.2 19.86
+V2 13.2 -6.25
+# B4: T4a drain (21.3, 6.25) -> met4 x 15.0 -> XMF4 source (-19.25); met4 y -13.5 -> x -13.2 -> T4b drain (-21.3, -6.25)
+H metal2 6.25 15.0 19.86
+V2 15.0 6.25
+V3 15.0 6.25
+W metal4 15.0 6.25 -19.25
+H metal2 -19.25 12.94 15.0
+V2 15.0 -19.25
+V3 15.0 -19.25
+H metal4 -13.5 15.0 -13.2
+W metal4 -13.2 -13.5 -6.25
+H metal2 -6.25 -19.86 -13.2
+V2 -13.2 -6.25
+V3 -13.2 -6.25
+
+# ---------------- VSS: met2 spines at x = +-28.5, met1 rail and substrate tap at y = -34 ----------------
+foreach s {-1 1} {
+    set x [expr {$s*$vss_x}]
+    W metal2 $x 19.75 -34.0
+    V1 $x -34.0
+    # T2/T4 sources and the quad dummies' source bars
+    H metal2  6.75 $x [expr {$s*23.22}]
+    H metal2 -6.75 $x [expr {$s*23.22}]
+    H metal2  6.75 $x [expr {$s*33.15}]
+    H metal2 -6.75 $x [expr {$s*33.8}]
+}
+H metal1 -34.0 -28.5 28.5
+R locali -28.1 -34.17 28.1 -33.83
+R psubdiffcont -28.0 -34.085 28.0 -33.915
+R psubdiff -28.1 -34.2 28.1 -33.8
+R mcon -27.8 -34.085 27.8 -33.915
+
+# ---------------- VDD: rails over the DNW rings' straps, joined at x = +-47 ----------------
+foreach y {22.81 9.81 -9.81 -22.81} { H metal1 $y -47.0 47.0 }
+W metal1 -47.0 22.81 -22.81
+W metal1  47.0 22.81 -22.81
+# upper followers' drains (19.75) rise to the rail on the outer side
+foreach {cx s} {-9.1 -1 9.1 1} {
+    set x [expr {$cx+$s*(3.84+0.55)}]
+    H metal2 19.75 $x [expr {$cx-$s*3.36}]
+    W metal2 $x 19.75 22.81
+    V1 $x 22.81
+}
+
+# ---------------- core gates: met1 tracks in the channel, bias R at its ends ----------------
+# TPL y 2.2 (T4a, T4b), TPH y 0.6 (T1a, T1b), TNH y -0.6 (T3a, T3b), TNL y -2.2 (T2a, T2b):
+# in-phase gates side by side, the long anti-phase pair (TPL, TNL) 4.4 um apart; bias
+# resistors just beyond the quad's end dummies
+proc gstub {g yt} {
+    lassign $g gx gt gb
+    if {abs($yt-$gt) < abs($yt-$gb)} { set y0 $gt } else { set y0 $gb }
+    V1 $gx $y0
+    W metal2 $gx $y0 $yt
+    V1 $gx $yt
+}
+gstub $g_c3r0  2.2; gstub $g_c0r1  2.2
+gstub $g_c1r0  0.6; gstub $g_c2r1  0.6
+gstub $g_c2r0 -0.6; gstub $g_c1r1 -0.6
+gstub $g_c0r0 -2.2; gstub $g_c3r1 -2.2
+H metal1  2.2 -41.5 23.72 0.2
+H metal1  0.6  -4.68 4.9 0.2
+H metal1 -0.6  -9.52 10.0 0.2
+R metal1 9.36 -0.76 10.2 -0.44
+H metal1 -2.2 -30.0 18.88 0.2
+W metal1 -30.0 -2.2 -0.6 0.2
+H metal1 -0.6 -43.5 -30.0 0.2
+# resistors (res_high_po 0.35 x 2.4, no guard ring: body on the substrate, VSS)
+foreach {name x} {XRB7 -41.5 XRB8 -43.5} {
+    box [fm [expr {$x-0.175}]] [fm -3.28] [fm [expr {$x-0.175}]] [fm -3.28]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 2.4 guard 0
+    select cell $name
+    move to [fm [expr {$x-0.175}]] [fm -3.28]
+    select clear
+}
+# TPH and TNH: their resistors lie along their tracks in the channel (rotated), VGH joins the far ends
+foreach {name xc y} {XRB5 7.83 0.6 XRB6 12.95 -0.6} {
+    box [fm $xc] [fm $y] [fm $xc] [fm $y]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 2.4 guard 0
+    select cell $name
+    rotate 90
+    move to [fm [expr {$xc-3.28}]] [fm [expr {$y-0.175}]]
+    select clear
+}
+H metal1  0.6 10.9 17.0 0.2
+H metal1 -0.6 16.0 17.0 0.2
+W metal1 17.0 -0.6 0.6 0.2
+# gate ends: TPL -> XRB7 top (x -41.5), TNL -> XRB8 bottom (-43.5)
+W metal1 -43.5 -0.6 -1.3 0.2
+# bias ends: VGL joins XRB8 top and XRB7 bottom round the left
+foreach {s xa xb} {-1 -43.5 -41.5} {
+    set xo [expr {$s*45.5}]
+    W metal1 $xa 3.0 3.6 0.3
+    H metal1 3.6 $xa $xo 0.3
+    W metal1 $xo 3.6 -3.6 0.3
+    H metal1 -3.6 $xo $xb 0.3
+    W metal1 $xb -3.6 -3.0 0.3
+}
+
+# ---------------- follower gates: straight to their bias R ----------------
+foreach {g name ry rs} [list $g_f1 XRB1 28.0 1 $g_f3 XRB2 28.0 1 $g_f2 XRB3 -28.0 -1 $g_f4 XRB4 -28.0 -1] {
+    lassign $g gx gt gb
+    if {$rs > 0} { set y0 $gt } else { set y0 $gb }
+    set yt [expr {$ry-$rs*2.2}]
+    V1 $gx $y0
+    W metal2 $gx $y0 $yt
+    V1 $gx $yt
+    box [fm [expr {$gx-0.175}]] [fm [expr {$ry-3.28}]] [fm [expr {$gx-0.175}]] [fm [expr {$ry-3.28}]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 2.4 guard 0
+    select cell $name
+    move to [fm [expr {$gx-0.175}]] [fm [expr {$ry-3.28}]]
+    select clear
+}
+H metal1  30.65 -4.76 4.76
+H metal1 -30.65 -4.76 4.76
+
+# ---------------- pins: labels on metal, in the schematic's port order ----------------
+set pins [list \
+    EPH metal2 -4.76 24.0   EPL metal2 -4.76 -24.0  ENH metal2 4.76 24.0  ENL metal2 4.76 -24.0 \
+    TPH metal1 -2.0 0.6     TPL metal1 -35.0 2.2    TNH metal1 -6.0 -0.6  TNL metal1 -35.0 -0.6 \
+    VFH metal1 0.0 30.65    VFL metal1 0.0 -30.65   VGH metal1 17.0 0.0   VGL metal1 -45.5 0.0 \
+    Z metal2 0.0 -14.0      VDD metal1 0.0 22.81    VSS metal1 0.0 -34.0]
+set i 0
+foreach {p layer x y} $pins {
+    incr i
+    box [fm [expr {$x-0.05}]] [fm [expr {$y-0.05}]] [fm [expr {$x+0.05}]] [fm [expr {$y+0.05}]]
+    label $p c $layer
+    port $p make $i
+}
+
+# ---------------- pockets file ----------------
+set f [open $cell.pockets w]
+puts $f "# written by layout/$cell.tcl"
+puts $f "# POCKET_NAME BODY_NET PW_AREA_UM2 PW_PERIM_UM DNW_AREA_UM2 DNW_PERIM_UM"
+foreach p $pockets { puts $f $p }
+close $f
+
+select top cell
+save $cell
+gds write $cell
+quit -noprompt

@@ -20,16 +20,21 @@ PD ------^   |  IBA --> corr_amp                 EN SEL  [corr_bank: C_U at B, 7
 CLK RANGE PD --> [corr_seq (RTL, d_cosim)] --EN SEL DONE
 ```
 
-| Cell | File | What it is |
-|---|---|---|
-| corr_term | spice/corr_term.spice | 50 ohm res_generic_po termination, two 2 pF MIM couplings to an upper and a lower gate |
-| corr_mult | spice/corr_mult.spice | four follower-plus-triode sub-circuits, (I1+I3) stacked on (I2+I4), every NMOS in its own deep n-well |
-| corr_bias | spice/corr_bias.spice | IREF mirror, replicas of the multiplier's halves making VGH, VGL, VFH, VFL; IBA for the amp |
-| corr_sw | spice/corr_sw.spice | R_S, the window gate WIN.EN.not(RST), the reset switch to VREF, the range gate B-B7 |
-| corr_bank | spice/corr_bank.spice | cap_mim_m3_1 units: C_U at B, seven C_U and a trim unit at B7 |
-| corr_amp | spice/corr_amp.spice | NMOS-input two-stage Miller op-amp at a gain of 4, feedback to VREF |
-| corr_top | spice/corr_top.spice | the IP: the six cells, the sequencer between its bridges, marked wire-load estimates |
-| corr_seq | rtl/corr_seq.sv | arms the window for 1 or 8 PRF periods after RST, then DONE |
+| Cell | File | Layout | What it is |
+|---|---|---|---|
+| corr_term | spice/corr_term.spice | layout/corr_term.tcl | 50 ohm res_generic_po termination, two 2 pF MIM couplings (two sub-units each) to an upper and a lower gate |
+| corr_mult | spice/corr_mult.spice | layout/corr_mult.tcl | four follower-plus-triode sub-circuits, (I1+I3) stacked on (I2+I4), every NMOS in its own deep n-well; the triode quad common-centroid |
+| corr_bias | spice/corr_bias.spice | schematic | IREF mirror, replicas of the multiplier's halves making VGH, VGL, VFH, VFL in two OTA loops; IBA for the amp |
+| corr_sw | spice/corr_sw.spice | layout/corr_sw.tcl | R_S, the window gate WIN.EN.not(RST), the reset switch to VREF, the range gate B-B7 |
+| corr_bank | spice/corr_bank.spice | layout/corr_bank.tcl | cap_mim_m3_1 units of 2 x 2 sub-units in a ring of dummies: C_U at B, seven C_U and a trim unit at B7 |
+| corr_amp | spice/corr_amp.spice | schematic | NMOS-input two-stage Miller op-amp at a gain of 4, feedback to VREF |
+| corr_top | spice/corr_top.spice | | the IP: the six cells, the sequencer between its bridges, marked estimates of the routes between cells and of the pockets' junctions on ports |
+| corr_seq | rtl/corr_seq.sv | | arms the window for 1 or 8 PRF periods after RST, then DONE |
+
+Layouts of the drawn cells (docs/layout_CELL.png, written by `make layout-png`):
+
+![corr_mult](docs/layout_corr_mult.png) ![corr_sw](docs/layout_corr_sw.png)
+![corr_term](docs/layout_corr_term.png) ![corr_bank](docs/layout_corr_bank.png)
 
 ## Results
 
@@ -65,26 +70,36 @@ is docs/review.md and the design failures are in docs/failures.md.
 
 ## Use
 
-On a fresh machine of this kind (ngspice with d_cosim, Icarus, the sky130A kit under PDK_ROOT
-and the `signoff` command on PATH), from the repository's root:
+On a fresh machine of this kind (ngspice with d_cosim, Icarus, Magic, Netgen, KLayout, the sky130A
+kit under PDK_ROOT and the `signoff` command on PATH), from the repository's root:
 
     make demo        # .venv from requirements.txt, builds, then a short-range capture at tt:
                      # prints response_mv, power_mw and windows_short
-    bash .ci/run     # the tests: pytest on meas/, then the whole sign-off, as CI runs them
+    make layout      # the drawn cells' views from layout/*.tcl (build/layout, never committed)
+    make extract     # the project's own extractions of corr_mult and corr_sw (build/extracted)
+    bash .ci/run     # the tests: pytest on meas/ and layout/, then the whole sign-off of every
+                     # configuration in signoff/, as CI runs them
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`); this repository
-does not contain it. .ci/run ends with `signoff run signoff/correlator.toml`, whose last line is
-the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending with its reason. signoff/correlator.limits.toml is an equal copy of
-the specification's locked limits.
+does not contain it. .ci/run ends with `signoff run` on every configuration in signoff/: the IP's
+(signoff/correlator.toml, kind models: every locked row, the drawn cells' extracted netlists in
+them) and one a drawn cell (signoff/corr_mult.toml, corr_term.toml, corr_bank.toml,
+corr_sw.toml, kind analog: DRC in the kit's KLayout deck and Magic, LVS, extraction and one row
+on that cell alone). The last line of each is its verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+signoff/correlator.limits.toml is an equal copy of the specification's locked limits.
 
 ## Layout of the repository
 
 - spice/: the cells and corr_top; rtl/: the sequencer and its d_cosim wrapper
+- layout/: one Magic Tcl script a drawn cell; pex.py, the project's own extraction (parallel
+  fingers merged, the pockets' junctions that Magic leaves out); png.py, the layout pictures
 - bench/: the benches (plain ngspice decks) and bench/fixture.sp, the host around corr_top
 - meas/: capture timing and plans, the stimulus writer, record reading and the extraction of
-  the figures, the command benches for S11 and wake-up; tests/: its pytest cases
-- signoff/: the configuration, the locked limits' copy and the pending list
-- docs/: review table and design failures
+  the figures, the command benches for S11 and wake-up; tests/: its pytest cases and layout/'s
+- signoff/: the configurations, the locked limits' copy, the drawn cells' shared corners
+  (corners.part.toml) and the pending list
+- tests/faults/: the planted faults, each a patch that signoff applies to a copy
+- docs/: review table, design failures, the tries of docs/attempts/, the layout pictures

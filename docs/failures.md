@@ -120,3 +120,82 @@ schematic netlists).
     figure from OUT's pedestal differences. Fix: the feedthrough, linearity, b2b and wakeup post
     scripts refuse a record in which EN did not pass each capture's count of windows
     (tests/test_meas.py: test_post_feedthrough_without_en_prints_no_figure).
+
+## Issue 6: the drawn core, the review of the first landing
+
+Figures from `signoff sim CONFIG BENCH --corner C` on the state of the day's work named in each
+entry; the whole runs are in the README's results.
+
+17. **The upper bias loop stood railed at ff_hot.** Seen: the new biasloop bench (review L2)
+    found no crossover of the upper loop at ff_hot; its operating point put Q at 0.345 V, the
+    upper OTA's output at its floor (its input device XM2 in triode), and XR 42 mV above VREF
+    (biasloop ff_hot, .op of the run deck). Cause: the flipped voltage followers' M1 devices
+    (pfet_01v8, w=2 l=1) read |V_T| = 0.97 V at ff_hot with their body at VDD, so the replica
+    needed Q = FHR - V_SG = 0.31 V, under what the NMOS-input OTA can reach. The V_Z0 - VREF of
+    34 mV at ff_hot of entry 15 was this, not mismatch. Fix: M1R, M1F and M1G are
+    pfet_01v8_lvt (l = 1 um): Q about 0.9 V, V_Z0 - VREF 8.1 mV at ff_hot and 1.2 mV at tt
+    (multam, schematic), the upper loop 79.8 deg at ff_hot. A first try, a weaker M2R, changed
+    nothing (XQR was not the limit).
+18. **The lower bias loop had 43 degrees of margin.** Seen: 43.2 deg at 69 MHz and 31% overshoot
+    of VGL to a 5 mV step of its reference (biasloop tt); the upper loop 70 deg but 19%
+    overshoot of VGH to a VREF step. Cause: 72 fF MIMs at P and Q put the dominant poles too
+    close to the super source followers' and the flipped followers' own. Fix: P 12 x 12 um
+    (0.29 pF), Q 10 x 10 um (0.2 pF): 69.6 to 76 deg and at most 7.2% overshoot at the three
+    corners (biasloop). Cost: biaswake settle_ns at ss_cold 164.5 -> 274.7 ns (budget 100 ns,
+    open) and the whole-IP wakeup 100 -> 175 ns at ss_cold (limit 250 ns), both before entry 19.
+19. **A_m fell under its own rows on the drawn multiplier.** Seen: mult_cell (corr_mult.toml)
+    read 7.27 /V at tt, 8.22 at ss_cold and 5.79 at ff_hot on the project's extraction with the
+    follower pockets' junctions, against 7.5 /V at tt and 6 /V at every corner; 7.61 and 6.00
+    on Magic's netlist alone. Cause: the 4.35 GHz pole at the follower sources: each of A1, A3,
+    B2, B4 carries about 26 fF of wiring and 12 to 19 fF of pocket junction beyond Magic's;
+    with every capacitor on them removed A_m read 8.13 /V at tt (hand run on a copy of the
+    deck). A lower R_D alone (l 6.3 -> 4.5 um) gave 7.57 and 5.95 /V. Fix: the bias current
+    density down by 0.8 (IREF's diode XMN0 w 2 -> 2.5 um, every mirror of IREF with it; IBA kept
+    at 10 uA by XMPI w 8 -> 10 um), which lowers V_ov, and R_D 6.8 -> 5.6 kohm (l 6.3 -> 5.2 um):
+    7.60, 8.37 and 6.08 /V (mult_cell) and 7.58, 8.35 and 6.07 /V (multam, correlator, with the
+    extracted terminations). Cost: G_Z 5.73 -> 4.79 mS at tt (tau_c up), the bias 92 -> 75 uA,
+    biaswake settle_ns at ss_cold 240 ns. The margin at ff_hot is 1%. The records of the three
+    tries are in docs/attempts/mult_gain.md.
+20. **A saved view was drawn over.** Seen: a second `make build/layout/CELL.gds` wrote no GDS
+    ("I/O error in writing file"). Cause: `load CELL` read the CELL.mag of the previous run, whose
+    generated device cells were never saved. Fix: each script deletes its CELL.mag first, and the
+    Makefile rule removes it too.
+21. **A generator's cell sits off its box.** Seen: 224 KLayout m1.2 errors in corr_mult with LVS
+    matched. Cause: magic::gencell of nfet_01v8_lvt with `guard 1` puts the cell 0.265 um off the
+    box corner, and the device half-width is ring + 0.18 um, not + 0.1. Fix: `select cell; move
+    to` the computed corner.
+22. **Template gate tracks and full source/drain metal loaded the signal nodes.** Seen: A_m
+    5.936 /V at ff_hot on corr_mult's first cut (limit 6); A1 carried 29.3 fF. Fix: source and
+    drain metal1 over 45% of each strip (`viasrc 45 viadrn 45`), the bias resistors along the
+    channel, anti-phase gate tracks apart: 6.001 /V (Magic's netlist).
+23. **Unconnected gate-contact pads broke metal1's minimum area.** Seen: m1.6, 9 errors in
+    KLayout and 27 in Magic, in corr_sw. Fix: each free pad widened to 0.4 x 0.23 um.
+24. **The trim unit's bottom plate floated.** Seen: LVS found 4 nets against 3 in corr_bank, then
+    met3.2 and m3.3cd errors from a first metal3 patch 0.175 um from the strip gap. Fix: a metal3
+    patch along the whole plate edge. With the trim re-sized (entry 25) it became a full
+    sub-unit plus a smaller one placed against its slot's contact strip.
+25. **Magic counts every MIM about 4.4% high.** Seen: a bare cap_mim_m3_1 sub-unit extracted alone
+    shows 44.0 fF (22.23 um), 49.3 fF (23.57 um) and 46.3 fF (22.82 um) between its plates as
+    wiring, beside the device. Cause: the kit's Magic tech file takes metal4 over metal3 through
+    the MIM as ordinary overlap, where the top plate shields it. Effect: every extracted MIM, the
+    bank's and the couplings', simulates 4.4% large (tau_c and the coupling slightly high); the
+    long-to-short ratio is not touched, being a ratio of MIMs. The trim unit (review R2) is sized
+    for the silicon, net of it (spice/corr_bank.spice), so swreset's bank_ratio reads about
+    +0.17% on the extraction.
+26. **The bank's trim came from the schematic's parasitics.** Seen: bank_ratio 7.942 with the
+    drawn switch and bank (swreset tt, C_T = 1.055 pF): the long range 0.7% short. Fix: C_T =
+    1.516 pF from 8 c_short - c_long on the extraction, net of entry 25, with corr_top's route
+    estimates at B and B7: a full sub-unit and a 13.83 um one; bank_ratio 8.0136 (swreset tt).
+27. **The pedestal at B is twice its budget.** Seen: RST's fall steps B by -8.5 mV and the
+    window's close by -11.4 mV at tt, -11.1 mV net (swreset tt, drawn switch); -8.9 mV for the
+    RST step in a one-off deck on the drawn cell without the amp. Cause: the channel charge of the
+    60 um reset NMOS and of the window gate. Open (budget 5 mV; budget/pedestal in
+    signoff/pending): every row differences it away, and the datasheet states it.
+28. **The wake-up reached its limit.** Seen: wake_ns 250 ns at ss_cold (wakeup, limit 250 ns;
+    the response at d = 225 ns 1.08% off its settled value), biaswake settle_ns 240 ns, with the
+    0.29 pF at P (entry 18) and the bias at 0.8 of its current (entry 19). Cause: P starts at VSS
+    after power-down and slews to 1.35 V on the lower OTA's 4 uA: VGL was at 0.11 V of 0.76 V
+    100 ns after PD fell (biaswake ss_cold, hand run with P saved). Fix: the loop's margin from
+    a zero rather than capacitance alone: 0.13 pF (8 x 8 um) behind res_high_po 0.35 x 24 um at
+    P: 82, 89 and 68 deg (biasloop tt, ss_cold, ff_hot), biaswake settle_ns 155 ns at ss_cold;
+    the wake-up figure is in the README.

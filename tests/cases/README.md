@@ -13,3 +13,14 @@ meas.records.read must refuse with a RecordError (tests/test_meas.py).
 | not_a_number.txt | a value that is not a number |
 | missing_column.txt | no column `out`, which a response needs |
 | unsorted.txt | time goes back |
+
+Inputs of layout/dnw.py, the project's own extraction of corr_mult's pocket junctions
+(tests/test_dnw.py):
+
+| file | what it is |
+|---|---|
+| dnw_base.spice | a small netlist in the form that signoff extract writes |
+| dnw.pockets | one pocket on the inner node A1, one on the port Z |
+| dnw_garbled.pockets | a line with five fields: refused |
+| dnw_empty.pockets | comments and no pocket: refused |
+| dnw_unknown_body.pockets | a body that is no net of the netlist: refused |
