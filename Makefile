@@ -85,6 +85,11 @@ $(BUILD)/extracted/%.spice: $(LAYOUT_OUT)/%.gds layout/pex.py spice/%.spice sign
 	signoff extract signoff/$*.toml $* -D own= --to $(BUILD)/magic
 	$(PYTHON) layout/pex.py $* $(BUILD)/magic/$*.spice $@ $(PEX_ARGS_$*)
 
+stim: $(STIM_OUT)/capture.inc
+
+$(STIM_OUT)/capture.inc: $(STIM_SRC)
+	$(PYTHON) -m meas.stimulus $(STIM_OUT)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
