@@ -1,9 +1,6 @@
 * corr_bias: bias of the multiplier's gates and of corr_amp (architecture section 3)
 *
-* IREF (10 uA into the pin) feeds an NMOS diode; its mirrors copy 0.8 of it (the diode is 2.5 um
-* wide against 2 um of each unit mirror: the current density of the replicas, and so the core's
-* V_ov, set for A_m on the drawn multiplier, docs/attempts/mult_gain.md); the figures below give
-* the unit currents of the design before that, each now 0.8 times as large. Replicas of the multiplier's
+* IREF (10 uA into the pin) feeds an NMOS diode; mirrors copy it. Replicas of the multiplier's
 * sub-circuits (same 2 um lvt fingers, 1/16 of each device) set the gate biases, so V_ov, V_DS0
 * and the stack current track process and temperature. Each of the four bias lines is driven by
 * a low-impedance follower stage of its own, held to its replica by a slow loop, so the
@@ -11,18 +8,19 @@
 * 3.1 kohm gate resistors (architecture budget: 1e-3 within 100 ns of PD falling at ss_cold).
 *
 * Lower half (VGL, VFL), NMOS source followers with a PMOS shunt (super source followers):
-* - replica: 10 uA from the PMOS mirror into GLR; from GLR, R_D (5.6 kohm) to FLR, the follower
+* - replica: 10 uA from the PMOS mirror into GLR; from GLR, R_D (6.8 kohm) to FLR, the follower
 *   copy (diode) at FLR, the core copy with its gates on GLR.
 * - VGL: lvt follower MSG (5 uA, gate P, body = source in its own pocket) onto the line. Its
 *   drain X is fed 5 uA and drives the PMOS shunt MHG onto VGL: a fall of VGL pulls X down and
 *   MHG up, so the line sees 1/(gm gm r), and MHG sources what the gates draw on wake-up.
 *   An OTA (lvt pair, 5 uA) sets P so that VGL = GLR; P carries a MIM behind a resistor (the
 *   loop's dominant pole and a zero; without a capacitor the loop oscillated at tt).
-* - VFL: the same stage from P with 2 R_D (11.2 kohm) between the follower's source and the
+* - VFL: the same stage from P with 2 R_D (13.6 kohm) between the follower's source and the
 *   line, carrying its 5 uA: VFL = VGL - 5 uA x 2 R_D = VGL - 10 uA x R_D, as FLR is to GLR.
 * - R_D sets the core's V_ov - V_DS0 = (V_GS,f - V_T) + I R_D: 6.8 kohm gave 103 mV and
-*   A_m 7.91 /V (multam tt, first cut); 8.5 kohm gave A_m 7.28 /V; 5.6 kohm (res_high_po
-*   0.35 x 5.2 um) with the currents at 0.8, for the drawn multiplier (docs/failures.md 19).
+*   A_m 7.91 /V (multam tt, first cut); 8.5 kohm gave A_m 7.28 /V. A lower R_D, and the
+*   currents at 0.8, gained A_m on the drawn multiplier but tripled the template feedthrough's
+*   spread over mismatch (docs/attempts/mult_gain.md).
 * Upper half (VGH, VFH), PMOS flipped voltage followers (FVF) from one gate node Q:
 * - replica: the FVF copy drives FHR, the follower copy (diode) at FHR, the core copy with its
 *   gates on the VGH line, 10 uA sunk at XR. An OTA holds XR at VREF through Q, so the upper
@@ -40,10 +38,9 @@
 * a stack of two off devices; the multiplier's stack holds four off lvt devices.
 * Branch currents from VDD at tt (iref 10 uA): NP 10, IBA 10, lower replica 10, lower lines
 * 2 x (5 + 5), lower OTA 5, upper replica 10 + 5, upper lines 2 x 5, upper OTA 5; with IREF
-* the block took 92.3 uA at 1.0 (multam, tt); at 0.8, 74.8 uA at tt and 85.4 uA at ff_hot
-* (multam; budget 100 uA).
-* Wake-up (biaswake): the four lines within 1e-3 at 155 ns at ss_cold (MISSES the 100 ns
-* budget; the loops' compensation, docs/failures.md 18 and 28).
+* the block takes 92.3 uA (multam, tt; budget 100 uA); 104.0 uA at ff_hot (multam).
+* Wake-up (biaswake): the four lines within 1e-3 at 204 ns at ss_cold (MISSES the 100 ns
+* budget; the loops' compensation for their margin, docs/failures.md 18 and 28).
 * Matching (template feedthrough, bench multft): the two halves' V_GF set V_DS0 of their cores,
 * and the capture reads their difference. .op sensitivities on multft's circuit at tt, per sigma
 * of each device's V_T: VGH - VFH moved 10.8 mV for XNQG (its 5 uA crosses 2 R_D) and 6.6 mV
@@ -69,19 +66,19 @@ XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 
 
 * ---- reference: NMOS diode takes IREF; W/L = 4, V_ov near 0.15 V; small gates (4 x 1 um2
 * of unit area on IREF's node) so that IREF charges the node in a few ns on wake-up ----
-XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 nf=2 l=0.5 ad=0.36 as=0.73 pd=3.1 ps=5.58
+XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 XMNPD IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS to PMOS mirror, 10 uA
 XMN1 NP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 XMP0 NP NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 XMPPD NP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IBA: 10 uA out of the pin
-XMPI IBA NP VDD VDD sky130_fd_pr__pfet_01v8 w=10 nf=2 l=0.5 ad=1.45 as=2.9 pd=10.58 ps=20.6
+XMPI IBA NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 
 * ---- lower replica: 10 uA into GLR, R_D, follower copy (diode), core copy (gates on GLR) ----
 XMPB1 GLR NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 XGLPD GLR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDL GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
+XRDL GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XFL FLR FLR BL BL sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTLA BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
 XTLB BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
@@ -99,7 +96,8 @@ XPPD P PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * At 72 fF alone (6 x 6) the loop read 43 deg at 69 MHz and VGL overshot 31% (biasloop tt, review
 * finding L2); 0.29 pF alone gave 76 deg but P, slewing from VSS on 4 uA, woke the IP in 250 ns at
 * ss_cold (limit 250). With the zero: 82, 89 and 68 deg at tt, ss_cold and ff_hot (biasloop) on
-* less than half the capacitance.
+* less than half the capacitance (figures with the bias at 0.8 of its current, the try of
+* docs/attempts/mult_gain.md; at 1.0: 88, 82 and 77 deg).
 XCP PZ VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRZP P PZ VSS sky130_fd_pr__res_high_po w=0.35 l=24
 
@@ -119,8 +117,8 @@ XVGLPD VGL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMXF XF NP VDD VDD sky130_fd_pr__pfet_01v8 w=4 nf=1 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKF XF PDB YF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSF YF P SF SF sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.5 ad=1 as=1.2 pd=5 ps=6
-XRF1 SF SFM VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
-XRF2 SFM VFL VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
+XRF1 SF SFM VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XRF2 SFM VFL VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XMHF VFL XF VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNSF VFL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 XXFPD XF PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -160,8 +158,8 @@ XVFHPD VFH PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * ---- VGH: FVF copy from Q with 2 R_D between the line and the follower's source SH ----
 XM1G XQG Q SH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH1 VGH SHM VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
-XRH2 SHM SH VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
+XRH1 VGH SHM VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XRH2 SHM SH VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XM2G VGH XQG VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 5 uA sink through 2 R_D: it alone sets VGH - SH = 68 mV, the upper half's V_GF, whose
 * mismatch dominated the template feedthrough (10.8 mV of VGH - VFH per sigma with one w=1

@@ -143,19 +143,19 @@ entry; the whole runs are in the README's results.
     (0.29 pF), Q 10 x 10 um (0.2 pF): 69.6 to 76 deg and at most 7.2% overshoot at the three
     corners (biasloop). Cost: biaswake settle_ns at ss_cold 164.5 -> 274.7 ns (budget 100 ns,
     open) and the whole-IP wakeup 100 -> 175 ns at ss_cold (limit 250 ns), both before entry 19.
-19. **A_m fell under its own rows on the drawn multiplier.** Seen: mult_cell (corr_mult.toml)
-    read 7.27 /V at tt, 8.22 at ss_cold and 5.79 at ff_hot on the project's extraction with the
-    follower pockets' junctions, against 7.5 /V at tt and 6 /V at every corner; 7.61 and 6.00
-    on Magic's netlist alone. Cause: the 4.35 GHz pole at the follower sources: each of A1, A3,
-    B2, B4 carries about 26 fF of wiring and 12 to 19 fF of pocket junction beyond Magic's;
-    with every capacitor on them removed A_m read 8.13 /V at tt (hand run on a copy of the
-    deck). A lower R_D alone (l 6.3 -> 4.5 um) gave 7.57 and 5.95 /V. Fix: the bias current
-    density down by 0.8 (IREF's diode XMN0 w 2 -> 2.5 um, every mirror of IREF with it; IBA kept
-    at 10 uA by XMPI w 8 -> 10 um), which lowers V_ov, and R_D 6.8 -> 5.6 kohm (l 6.3 -> 5.2 um):
-    7.60, 8.37 and 6.08 /V (mult_cell) and 7.58, 8.35 and 6.07 /V (multam, correlator, with the
-    extracted terminations). Cost: G_Z 5.73 -> 4.79 mS at tt (tau_c up), the bias 92 -> 75 uA,
-    biaswake settle_ns at ss_cold 240 ns. The margin at ff_hot is 1%. The records of the three
-    tries are in docs/attempts/mult_gain.md.
+19. **A_m falls under its own rows on the drawn multiplier (open).** Seen: mult_cell
+    (corr_mult.toml) read 7.27 /V at tt, 8.22 at ss_cold and 5.79 at ff_hot on the project's
+    extraction with the follower pockets' junctions, against 7.5 /V at tt and 6 /V at every
+    corner; 7.61 and 6.00 on Magic's netlist alone. Cause: the 4.35 GHz pole at the follower
+    sources: each of A1, A3, B2, B4 carries about 26 fF of wiring and 12 to 19 fF of pocket
+    junction beyond Magic's; with every capacitor on them removed A_m read 8.13 /V at tt (hand
+    run on a copy of the deck). Tries (docs/attempts/mult_gain.md): a lower R_D; the bias current
+    density at 0.8; both, which met the rows (7.60, 8.37, 6.08 /V) but tripled the template
+    feedthrough's spread over mismatch (multft, 30 samples at tt: sigma 10.9% against 3.5%; the
+    feedthrough row read -31.5% / +34.7%, limit 25%, in the first CI run of commit fb14ce1). The
+    bias went back to its first currents and R_D; the rows stay open in signoff/pending with
+    their best figures, 7.25 /V at tt and 5.86 /V at ff_hot (multam). The levers left are in the
+    layout (a smaller follower pocket, a folded follower) and the stack current.
 20. **A saved view was drawn over.** Seen: a second `make build/layout/CELL.gds` wrote no GDS
     ("I/O error in writing file"). Cause: `load CELL` read the CELL.mag of the previous run, whose
     generated device cells were never saved. Fix: each script deletes its CELL.mag first, and the
@@ -193,9 +193,10 @@ entry; the whole runs are in the README's results.
     signoff/pending): every row differences it away, and the datasheet states it.
 28. **The wake-up reached its limit.** Seen: wake_ns 250 ns at ss_cold (wakeup, limit 250 ns;
     the response at d = 225 ns 1.08% off its settled value), biaswake settle_ns 240 ns, with the
-    0.29 pF at P (entry 18) and the bias at 0.8 of its current (entry 19). Cause: P starts at VSS
-    after power-down and slews to 1.35 V on the lower OTA's 4 uA: VGL was at 0.11 V of 0.76 V
+    0.29 pF at P (entry 18) and the bias at 0.8 of its current (entry 19's try). Cause: P starts at
+    VSS after power-down and slews to 1.35 V on the lower OTA's 4 uA: VGL was at 0.11 V of 0.76 V
     100 ns after PD fell (biaswake ss_cold, hand run with P saved). Fix: the loop's margin from
     a zero rather than capacitance alone: 0.13 pF (8 x 8 um) behind res_high_po 0.35 x 24 um at
-    P: 82, 89 and 68 deg (biasloop tt, ss_cold, ff_hot), biaswake settle_ns 155 ns at ss_cold;
-    the wake-up figure is in the README.
+    P: 82, 89 and 68 deg (biasloop tt, ss_cold, ff_hot), biaswake settle_ns 155 ns, wake_ns 175 ns
+    at ss_cold (wakeup); with the bias back at its first currents 88, 82 and 77 deg and biaswake
+    204 ns; the wake-up figure is in the README.

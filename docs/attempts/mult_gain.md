@@ -42,7 +42,7 @@ IREF's diode XMN0 made wider, so every mirror of IREF in corr_bias gives less:
 
 At 0.67 the follower's g_m falls enough that tt drops again.
 
-## 3. Both (taken)
+## 3. Both
 
 XMN0 w = 2.5 um and R_D l = 5.2 um (5.6 kohm), IBA kept at 10 uA (XMPI w 8 -> 10 um):
 
@@ -52,8 +52,26 @@ XMN0 w = 2.5 um and R_D l = 5.2 um (5.6 kohm), IBA kept at 10 uA (XMPI w 8 -> 10
 | 5.2 | 7.60 | 8.37 | 6.08 |
 | 4.8 | 7.62 | 8.40 | 6.09 |
 
-l = 5.2 um went into spice/corr_bias.spice. With it the signoff benches read 7.60 / 8.37 /
-6.08 /V (mult_cell, corr_mult.toml) and 7.58 / 8.35 / 6.07 /V (multam, correlator.toml, with the
-extracted terminations); the bias loops kept 68.9 to 79.7 deg (biasloop). The margin at ff_hot
-is 1%: the next levers are the follower's pocket (smaller, or the follower folded) and its
-current (a larger stack), both beyond this issue.
+l = 5.2 um met both rows in the signoff benches: 7.60 / 8.37 / 6.08 /V (mult_cell,
+corr_mult.toml) and 7.58 / 8.35 / 6.07 /V (multam, correlator.toml). It failed the locked
+feedthrough row: -31.5% / +34.7% (mean -/+ 3 sigma, 30 samples at tt, limit 25%) in the CI run
+of commit fb14ce1. multft (30 samples at tt, `signoff sim ... multft --samples 30`) traced it:
+
+| bias | multft sigma |
+|---|---|
+| first currents, R_D 6.8 kohm | 3.5% (4.3% with the zero at P, another draw of the seeds) |
+| first currents, R_D 5.6 kohm | 5.6% |
+| currents at 0.8, R_D 6.8 kohm | 9.5% |
+| currents at 0.8, R_D 5.6 kohm | 10.9% |
+
+A lower V_ov raises A_m (2 / V_ov) and the cores' V_T mismatch over V_ov alike: the locked row
+wins. The bias went back to its first currents and R_D.
+
+## Where it stands
+
+The own rows mult_gain_tt and mult_gain, and corr_mult.toml's mult_gain, stay open in
+signoff/pending with the figures of the CI run named in the README (about 7.25 /V at tt and
+5.86 /V at ff_hot). The locked response row, which A_m serves, is met at every corner on the
+extracted core. The levers left: the follower's pocket (smaller, or the follower folded so that
+its source strips face inward), and the stack current (a larger multiplier against the same
+replica), each with its own cost in coupling loss and power.
