@@ -38,35 +38,71 @@ Layouts of the drawn cells (docs/layout_CELL.png, written by `make layout-png`):
 
 ## Results
 
-Figures of the schematic (no cell is drawn yet), from `signoff run signoff/correlator.toml` as
-.ci/run calls it, in a clean clone of commit 3b1072c on 2026-12-20, 853 s on 8 cores
-(build/signoff/correlator/spec/values.csv of that run; verdict SIGNOFF OPEN). Rows marked (own)
-are the project's, not the specification's.
+From .ci/run in a clean clone of commit 28d4c61 on 2026-12-20, with an empty HOME: 49 tests
+passed; wall time 570 s on 8 cores (correlator 505 s, corr_mult 58 s, corr_bank 35 s, corr_sw
+20 s, corr_term 12 s, side by side); build/signoff/NAME/spec/values.csv of that run. Verdicts:
+SIGNOFF PASS for corr_term, corr_bank and corr_sw; SIGNOFF OPEN for correlator and corr_mult,
+with everything open in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| response: in-phase minus anti-phase, short range | >= 10 mV | 17.11 mV | 18.12 mV | 13.97 mV |
-| feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -9.25% / +6.67% | | |
-| s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -19.92 dB | -18.95 dB | -18.90 dB |
-| wakeup: PD falling to a settled capture | <= 250 ns | | 100 ns | |
-| pd_current: VDD and VREF in power-down | <= 2 uA | | | 1.03 uA |
-| long_vs_short: eight pulses against one | within +/-15% | +1.28% | -0.45% | +3.65% |
-| active_power | <= 4 mW | 1.20 mW | | |
-| amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg |
-| model_agreement | within +/-10% | not built | | |
-| logic_bench, logic_reset, flow_* | 0 / >= 0 ns | not built | | |
-| linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 1.998 | 1.998 | 1.999 |
-| droop (stretch): 1 us hold at 85 C | <= 10% | 0.0069% | 0.0061% | 0.0043% |
-| mult_gain (own): A_m at the pins, 4.35 GHz | >= 7.5 /V tt, >= 6 /V | 8.05 /V | 9.30 /V | 6.41 /V |
-| windows_short, windows_long (own): windows EN passes | 1, 8 | 1, 8 | 1, 8 | 1, 8 |
-| back_to_back (own): long capture after an opposite one | within +/-1% | | -0.0008% | |
-| seq (own): sequencer alone, windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | |
+"Extracted" means the drawn cells (corr_mult, corr_term, corr_bank, corr_sw) ran as their
+extracted netlists (the project's own for corr_mult and corr_sw: `make extract`) with corr_amp
+and corr_bias as schematics and corr_top's marked estimates of the routes between cells; signoff
+labels such runs "schematic" in values.csv, since two cells are not drawn. Rows marked (own) are
+the project's, not the specification's.
 
-The row wake_read_before_reset (own; issue 4, case 1) came after that run: 79.42 ns by the
-wake-up plan (at least 1 ns), printed by the wakeup bench.
+| Row | Limit | tt | ss_cold | ff_hot | Netlists |
+|---|---|---|---|---|---|
+| response: in-phase minus anti-phase, short range | >= 10 mV | 15.15 mV | 15.65 mV | 12.72 mV | extracted |
+| response_typical | >= 10 mV | 15.15 mV | | | extracted |
+| feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -10.02% / +12.83% | | | extracted |
+| s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -18.38 dB | -17.51 dB | -17.77 dB | extracted |
+| wakeup: PD falling to a settled capture | <= 250 ns | | 175 ns | | extracted |
+| pd_current: VDD and VREF in power-down | <= 2 uA | | | 1.018 uA | extracted |
+| long_vs_short: eight pulses against one | within +/-15% | +1.37% | -0.31% | +3.62% | extracted |
+| active_power | <= 4 mW | 1.195 mW | | | extracted |
+| amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
+| model_agreement | within +/-10% | not built | | | |
+| logic_bench, logic_reset, flow_* | 0 / >= 0 ns | not built | | | |
+| linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.998 | 1.999 | extracted |
+| droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0028% | extracted |
+| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
+| response_samples (own, L4): every one of 30 samples | >= 10 mV | 13.80 to 16.15 mV | | | extracted |
+| out_in_range_samples (own, L1): OUT to the amp's linear range, 5 readouts, 30 samples | >= 0 mV | 521 to 628 mV | | | extracted |
+| out_in_range (own, L1): longrange readouts | >= 0 mV | 600 mV | 581 mV | 664 mV | extracted |
+| quiet offset OUT - VREF (L1, no bar): short range | | -42.3 mV; mean -37.9, sigma 52.4 mV over 30 samples | -11.9 mV | -25.2 mV | extracted |
+| quiet offset, long range (L1, no bar): sigma over 30 samples | | 51.6 mV | | | extracted |
+| pedestal steps at B (L1, no bar): RST's fall / window open / window close / net | | -8.5 / +8.9 / -11.4 / -11.1 mV | -6.8 / +7.5 / -9.4 / -8.6 mV | -10.8 / +10.6 / -12.8 / -13.0 mV | extracted (switch, bank) |
+| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 88.4, 71.3 deg | 81.6, 73.0 deg | 77.0, 80.0 deg | extracted load |
+| bias_overshoot (own, L2): worst line | <= 10% | 3.9% | 6.4% | 2.1% | extracted load |
+| pin_shunt (own, L3) | <= 350 fF | 152 fF | 150 fF | 154 fF | extracted |
+| bank_ratio (own, R2): long over short at B | 8 +/- 1% | 8.014 | 7.967 | 8.011 | extracted |
+| windows_short, windows_long (own) | 1, 8 | 1, 8 | 1, 8 | 1, 8 | extracted |
+| back_to_back (own) | within +/-1% | | -0.0068% | | extracted |
+| wake_read_before_reset (own) | >= 1 ns | | 79.42 ns | | plan |
+| seq (own): windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | | RTL |
+
+The drawn cells alone (signoff/CELL.toml, kind analog: DRC in KLayout and Magic, LVS and
+extraction passed for each; figures from their extracted netlists in the same run):
+
+| Cell | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| corr_mult | mult_gain: A_m at the pins, through corr_term and corr_bias | >= 6 /V | 7.27 /V | 8.27 /V | 5.87 /V (open) | 6205 um2 |
+| corr_term | term_s11: one pin, gate loads 55 fF | <= -10 dB | -19.19 dB | -17.54 dB | -18.93 dB | 2850 um2 |
+| corr_bank | bank_ratio: (C_B + C_B7) / C_B, bank alone | 8.337 +/- 1% | 8.318 | 8.320 | 8.315 | 28292 um2 |
+| corr_sw | tau_c with the bank, R_Z 150 ohm | 2.8 to 5 ns | 3.49 ns | 4.36 ns | 2.88 ns | 990 um2 |
+
+Planted faults, each caught in that run: tests/faults/amp_miller_cap.patch (corr_amp's Miller
+capacitor a decade small; amp_phase_margin fails) and tests/faults/mult_body_contacts.patch
+(corr_mult's body contacts left off; LVS fails).
+
+Known limits of the extraction: Magic counts every MIM about 4.4% high (metal4 over metal3
+under the MIM taken as wiring, docs/failures.md 25), and extracts the deep n-well pockets as
+overlap capacitance only, which layout/pex.py completes on corr_mult's inner nodes and
+corr_top.spice on the ports (marked estimates); wire resistance is not extracted.
 
 What is not met or not built yet stands in signoff/pending, which CI prints; the review table
-is docs/review.md and the design failures are in docs/failures.md.
+is docs/review.md, the design failures are in docs/failures.md and the tries on A_m in
+docs/attempts/mult_gain.md.
 
 ## Use
 
