@@ -19,8 +19,8 @@ biasloop: stability of corr_bias's loops under their real load (review finding L
 * source in series and a 0 A source beside it, both zero at DC), so the operating point is the
 * closed loop's. The load is the product's: corr_mult with its 3.1 kohm gate resistors, the
 * 2 pF couplings of four corr_term, each pin on a quiet 50 ohm source. Copy L carries the lower
-* break, copy U the upper break, copy C is the closed block (corr_bias) as the IP uses it. Each copy has its own
-* sources; the steps come at 50 ns.
+* break, copy U the upper break, copy C is the closed block (corr_bias) as the IP uses it. Each
+* copy has its own sources; the steps come at 50 ns.
 
 *---- include ----
 * models, corner and cells are supplied by signoff (corr_bias_core, corr_mult, corr_term)
@@ -36,6 +36,7 @@ biasloop: stability of corr_bias's loops under their real load (review finding L
 .param dvref = 10m
 
 *---- sources ----
+* IBA of each copy sources into a voltage inside its compliance (corr_amp's diode in the IP)
 * copies L and U: steady
 VDDL vddl 0 {vdd}
 VREFL vrefl 0 {vref}
@@ -50,7 +51,6 @@ VDDC vddc 0 {vdd}
 VREFC vrefc 0 pwl(0 {vref} 50n {vref} {50n+tedge} {vref+dvref})
 IIREFC 0 irefc {iref_ua*1e-6}
 VIBAC ibac 0 0.8
-* IBA sources into a voltage inside its compliance (corr_amp's diode in the IP)
 VPD pd 0 0
 
 *---- DUT ----

@@ -85,7 +85,7 @@ SIZES = ("ad", "as", "pd", "ps")
 def merged(lines):
     """The device lines (X... d g s b model k=v ...) with parallel fingers merged and shorted
     dummies dropped; other lines kept, in order."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         words = line.split()
         if not words or words[0][0] not in "Xx" or len(words) < 6 or "=" in words[5]:
@@ -106,7 +106,6 @@ def merged(lines):
             groups[key] = [name, d, g, src, b, model, dict(values)]
             for k in ("w", "nf", *SIZES):
                 groups[key][6][k] = 0.0
-            order.append(key)
             out.append(key)
         first = groups[key]
         same = d.lower() == first[1].lower()
@@ -130,7 +129,8 @@ def merged(lines):
 
 
 def own_extraction(cell, base_text, rows, reverse=None):
-    """The base netlist with the junction capacitance of inner-node pockets added."""
+    """The base netlist with its parallel fingers merged and the junction capacitance of its
+    inner-node pockets (rows of a pockets file) added."""
     head = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", base_text)
     end = re.search(rf"(?im)^\.ends\b.*$", base_text[head.end():] if head else "")
     if not head or not end:
