@@ -1,0 +1,166 @@
+"""Logic bench (architecture section 6, logic), a signoff command bench with no corners.
+
+Compiles and runs two Icarus programs around rtl/corr_seq.sv (bench/logic/):
+  corr_seq_tb        the self-checking bench against the reference model corr_seq_ref,
+                     directed cases and fixed-seed random sequences: prints failures;
+  corr_seq_reset_tb  the power-on run (every state x, then PD, then RST): prints unknowns.
+Each log is read line by line against the forms that its bench writes; a compile error or
+warning, a non-zero exit of vvp, a line of no known form, a figure line missing or repeated,
+a missing end marker, or a count that disagrees with the lines behind it is an error: the
+bench then prints no figure and exits non-zero.
+
+Run by signoff from the project's root, working in $SIGNOFF_DIR; `make logic` runs it into
+build/logic (--out). Prints failures and unknowns, or exits non-zero.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = [ROOT / "rtl" / "corr_seq.sv"]
+BENCH = ROOT / "bench" / "logic"
+IVERILOG = ["iverilog", "-g2012", "-Wall"]
+
+
+class LogicError(Exception):
+    """A program of the bench did not run to a figure that can be trusted."""
+
+
+PROGRAMS = {
+    "corr_seq_tb": RTL + [BENCH / "corr_seq_ref.sv", BENCH / "corr_seq_tb.sv"],
+    "corr_seq_reset_tb": RTL + [BENCH / "corr_seq_reset_tb.sv"],
+}
+
+T = r"(\d+\.\d{3}) ns"
+TB_FORMS = {
+    "case": re.compile(r"^case (\w+)$"),
+    "mismatch": re.compile(rf"^mismatch at {T}, case (\w+), (EN|SEL|DONE): expected ([01]), got ([01xz])$"),
+    "undecided": re.compile(rf"^undecided at {T}, case (\w+), (EN|SEL|DONE): the reference model has no value$"),
+    "short": re.compile(rf"^short case at {T}, case (\w+): .+$"),
+    "checked": re.compile(r"^checked (\w+): (\d+) comparisons, DONE rises: (\d+) in short range, (\d+) in long$"),
+    "cases": re.compile(r"^cases run: (\d+) of (\d+)$"),
+    "figure": re.compile(r"^failures = (\d+)$"),
+    "end": re.compile(r"^end of logic bench$"),
+}
+RESET_FORMS = {
+    "power-on": re.compile(rf"^power-on at {T}, (u_edge|u_level): EN [01xz], SEL [01xz], DONE [01xz]$"),
+    "unknown": re.compile(rf"^unknown at {T}, sample (\w+), (u_edge|u_level), (EN|SEL|DONE): [xz]$"),
+    "samples": re.compile(r"^samples: (\d+) of (\d+)$"),
+    "figure": re.compile(r"^unknowns = (\d+)$"),
+    "end": re.compile(r"^end of reset bench$"),
+}
+
+
+def classify(text, forms, name):
+    """{form: [match, ...]} of every line of a log; any line of no form raises."""
+    lines = text.splitlines()
+    if not lines:
+        raise LogicError(f"{name}: empty log")
+    found = {key: [] for key in forms}
+    for number, line in enumerate(lines, 1):
+        for key, form in forms.items():
+            m = form.match(line)
+            if m:
+                found[key].append(m)
+                break
+        else:
+            raise LogicError(f"{name}: line {number} of no known form: {line!r}")
+    if len(found["end"]) != 1 or not forms["end"].match(lines[-1]):
+        raise LogicError(f"{name}: the end marker is not the last line, once")
+    if len(found["figure"]) != 1:
+        raise LogicError(f"{name}: {len(found['figure'])} figure lines, one expected")
+    return found
+
+
+def read_failures(text):
+    """failures from corr_seq_tb's log, checked against the lines behind it."""
+    found = classify(text, TB_FORMS, "corr_seq_tb")
+    if len(found["cases"]) != 1:
+        raise LogicError("corr_seq_tb: no single 'cases run' line")
+    run, planned = (int(g) for g in found["cases"][0].groups())
+    if planned == 0:
+        raise LogicError("corr_seq_tb: no case planned")
+    if len(found["checked"]) != run or len(found["case"]) < run:
+        raise LogicError(f"corr_seq_tb: {run} cases said run, {len(found['case'])} begun, "
+                         f"{len(found['checked'])} checked")
+    failures = int(found["figure"][0].group(1))
+    listed = len(found["mismatch"]) + len(found["undecided"]) + len(found["short"])
+    if failures != listed + abs(planned - run):
+        raise LogicError(f"corr_seq_tb: failures {failures}, but {listed} failure lines and "
+                         f"{abs(planned - run)} cases missing")
+    return failures, found
+
+
+def read_unknowns(text):
+    """unknowns from corr_seq_reset_tb's log, checked against the lines behind it."""
+    found = classify(text, RESET_FORMS, "corr_seq_reset_tb")
+    if len(found["samples"]) != 1:
+        raise LogicError("corr_seq_reset_tb: no single 'samples' line")
+    taken, planned = (int(g) for g in found["samples"][0].groups())
+    if planned == 0 or taken != planned:
+        raise LogicError(f"corr_seq_reset_tb: {taken} of {planned} samples taken")
+    unknowns = int(found["figure"][0].group(1))
+    if unknowns != len(found["unknown"]):
+        raise LogicError(f"corr_seq_reset_tb: unknowns {unknowns}, but "
+                         f"{len(found['unknown'])} unknown lines")
+    return unknowns, found
+
+
+def build_and_run(out, top):
+    """Compile one program into out and run it; its log's text."""
+    vvp = out / f"{top}.vvp"
+    vvp.unlink(missing_ok=True)
+    for src in PROGRAMS[top]:
+        if not src.is_file():
+            raise LogicError(f"{top}: {src} is missing")
+    comp = subprocess.run(IVERILOG + ["-s", top, "-o", str(vvp)] + [str(s) for s in PROGRAMS[top]],
+                          cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    said = (comp.stdout + comp.stderr).strip()
+    (out / f"{top}.compile.log").write_text(said + "\n" if said else "")
+    if comp.returncode != 0 or said or not vvp.is_file():
+        raise LogicError(f"{top}: iverilog exit {comp.returncode}: {said or 'no output file'}")
+    log = out / f"{top}.log"
+    with log.open("w") as fh:
+        res = subprocess.run(["vvp", "-n", str(vvp)], cwd=out, stdout=fh,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text()
+    if res.returncode != 0:
+        tail = "\n".join(text.splitlines()[-5:])
+        raise LogicError(f"{top}: vvp exit {res.returncode}; see {log}\n{tail}")
+    return text
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", help="working folder (default: $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    out = args.out or os.environ.get("SIGNOFF_DIR")
+    if not out:
+        print("logic: no working folder (--out, or $SIGNOFF_DIR from signoff)", file=sys.stderr)
+        return 2
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        failures, tb = read_failures(build_and_run(out, "corr_seq_tb"))
+        unknowns, rs = read_unknowns(build_and_run(out, "corr_seq_reset_tb"))
+    except (LogicError, OSError) as err:
+        print(f"logic: {err}", file=sys.stderr)
+        return 1
+    run, planned = tb["cases"][0].groups()
+    taken, _ = rs["samples"][0].groups()
+    print(f"logic: {run} of {planned} cases, {taken} power-on samples; logs in {out}",
+          file=sys.stderr)
+    for m in (tb["mismatch"] + tb["undecided"] + tb["short"])[:20]:
+        print(f"logic: {m.group(0)}", file=sys.stderr)
+    for m in rs["unknown"][:20]:
+        print(f"logic: {m.group(0)}", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -62,7 +62,8 @@ the project's, not the specification's.
 | active_power | <= 4 mW | 1.195 mW | | | extracted |
 | amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
 | model_agreement | within +/-10% | not built | | | |
-| logic_bench, logic_reset, flow_* | 0 / >= 0 ns | not built | | | |
+| logic_bench, logic_reset: failures and unknown bits of the sequencer in Icarus | <= 0 each | 0, 0 | | | RTL (`signoff sim ... logic --corner tt` on branch logic, not that CI run) |
+| flow_* | 0 / >= 0 ns | not built | | | |
 | linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.998 | 1.999 | extracted |
 | droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0028% | extracted |
 | mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
@@ -93,7 +94,9 @@ extraction passed for each; figures from their extracted netlists in the same ru
 
 Planted faults, each caught in that run: tests/faults/amp_miller_cap.patch (corr_amp's Miller
 capacitor a decade small; amp_phase_margin fails) and tests/faults/mult_body_contacts.patch
-(corr_mult's body contacts left off; LVS fails).
+(corr_mult's body contacts left off; LVS fails). tests/faults/seq_sync_release.patch (the
+sequencer's RST released through a flop on CLK) came later: `signoff run
+signoff/correlator.toml --only faults` on branch logic caught it by logic_bench (2576 failures).
 
 Known limits of the extraction: Magic counts every MIM about 4.4% high (metal4 over metal3
 under the MIM taken as wiring, docs/failures.md 25), and extracts the deep n-well pockets as
@@ -113,6 +116,7 @@ kit under PDK_ROOT and the `signoff` command on PATH), from the repository's roo
                      # prints response_mv, power_mw and windows_short
     make layout      # the drawn cells' views from layout/*.tcl (build/layout, never committed)
     make extract     # the project's own extractions of corr_mult and corr_sw (build/extracted)
+    make logic       # the sequencer's bench in Icarus (build/logic): prints failures, unknowns
     bash .ci/run     # the tests: pytest on meas/ and layout/, then the whole sign-off of every
                      # configuration in signoff/, as CI runs them
 
@@ -132,7 +136,9 @@ signoff/correlator.limits.toml is an equal copy of the specification's locked li
 - spice/: the cells and corr_top; rtl/: the sequencer and its d_cosim wrapper
 - layout/: one Magic Tcl script a drawn cell; pex.py, the project's own extraction (parallel
   fingers merged, the pockets' junctions that Magic leaves out); png.py, the layout pictures
-- bench/: the benches (plain ngspice decks) and bench/fixture.sp, the host around corr_top
+- bench/: the benches (plain ngspice decks) and bench/fixture.sp, the host around corr_top;
+  bench/logic/: the sequencer's Icarus benches (self-checking bench, its reference model, the
+  power-on run), run by meas/logic.py
 - meas/: capture timing and plans, the stimulus writer, record reading and the extraction of
   the figures, the command benches for S11 and wake-up; tests/: its pytest cases and layout/'s
 - signoff/: the configurations, the locked limits' copy, the drawn cells' shared corners

@@ -10,8 +10,8 @@ signoff/pending.
 |---|---|---|---|
 | R1 | Gain budget: A_m at the pins, not at the gates; coupling loss; 0.3 ns window tail | bench multam (corr_mult driven through four corr_term from 50 ohm, biased by corr_bias) prints am_v at 4.35 GHz referred to the pins; own rows mult_gain_tt (>= 7.5 /V at tt) and mult_gain (>= 6 /V at every corner), on the extracted multiplier and terminations; corr_mult.toml's row mult_gain; locked row response (capture.response_mv) on the extracted core; the tries on the bias for the drawn multiplier (docs/failures.md 19, docs/attempts/mult_gain.md) | built on the extracted core; the response is met at every corner, A_m's own rows stand open in signoff/pending (7.25 /V at tt, 5.86 /V at ff_hot) |
 | R2 | Long range drifts out at ff_hot | locked row long_vs_short (longrange.long_short_pct) at every corner; window 1.0 ns lead, 0.3 ns tail in meas/timing.py; B7's trim unit C_T re-sized from the extracted switch and bank (spice/corr_bank.spice, docs/failures.md 25, 26); swreset prints bank_ratio, all that B holds in long over short range, own row bank_ratio (8 +/- 1%) at every corner; corr_bank.toml's row bank_ratio on the bank alone | built on the extracted core |
-| R3 | Synchronous reset release loses the first count | rtl/corr_seq.sv clears and loads asynchronously on RST; the top-level runs count the windows that EN passes: own rows windows_short (capture, = 1) and windows_long (longrange, = 8) at every corner; bench seq (sequencer alone in d_cosim): own rows seq_windows_short, seq_windows_long; WIN recurs every PRF period and the readout follows the first window that must not be captured (meas/plans.py) | built; the logic's self-checking bench against its model is not (pending: logic) |
-| R4 | d_cosim bridges double-count and under-drive; SEL unknown before the first RST | adc_bridge with in_low = in_high = vdd/2, dac_bridge 0 / vdd with unknown low and 100 ps edges, every delay set (spice/corr_top.spice); PD clears count, EN, SEL and DONE; own rows windows_long (= 8), seq_unknown_bits (= 0); locked row pd_current at ff_hot | built |
+| R3 | Synchronous reset release loses the first count | rtl/corr_seq.sv clears and loads asynchronously on RST; the top-level runs count the windows that EN passes: own rows windows_short (capture, = 1) and windows_long (longrange, = 8) at every corner; bench seq (sequencer alone in d_cosim): own rows seq_windows_short, seq_windows_long; WIN recurs every PRF period and the readout follows the first window that must not be captured (meas/plans.py); bench logic (bench/logic/, meas/logic.py): self-checking Icarus bench against a reference model written from the architecture's text, RST's fall at 39.0 to 39.8 ns after a CLK edge, locked row logic_bench (0 failures); planted fault tests/faults/seq_sync_release.patch (RST released through a flop on CLK) fails it | built |
+| R4 | d_cosim bridges double-count and under-drive; SEL unknown before the first RST | adc_bridge with in_low = in_high = vdd/2, dac_bridge 0 / vdd with unknown low and 100 ps edges, every delay set (spice/corr_top.spice); PD clears count, EN, SEL and DONE; own rows windows_long (= 8), seq_unknown_bits (= 0); locked row logic_reset (bench logic's power-on run in Icarus: EN, SEL, DONE known after PD, with PD seen as an edge and as a level from time zero); locked row pd_current at ff_hot | built |
 | R5 | Power-down current could pass by its sign | meas/extract.py pd_current_ua = mean(-I(VDD)) + mean(abs(I(VREF))) and refuses a mean(-I(VDD)) below -1 nA; pytest cases test_pd_current_of_known_leaky_record, test_pd_current_wrong_sign_raises, test_post_pdcurrent_wrong_sign_prints_no_figure; power_mw from -V.I (test_power_known_answer); response kept signed (test_response_known_answer_and_both_orderings_of_runs) | built |
 | R6 | Reset too weak for the long-range bank | bench b2b at ss_cold: a fresh in-phase long capture, an anti-phase one, then an in-phase one right after it; own row back_to_back (within 1% of the response); bench swreset prints the reset residue from 50 mV (resid_uv) | built |
 | R7 | CI time | .ci/run prints its wall time; S11 and the wake-up grid run one ngspice a deck side by side (meas/runner.py); PWL vertices across the pulses only (meas/stimulus.py) | built; the time stands in the issue's closing note of each CI run |

@@ -24,3 +24,19 @@ Inputs of layout/dnw.py, the project's own extraction of corr_mult's pocket junc
 | dnw_garbled.pockets | a line with five fields: refused |
 | dnw_empty.pockets | comments and no pocket: refused |
 | dnw_unknown_body.pockets | a body that is no net of the netlist: refused |
+
+Logs in the forms that the logic bench's Icarus programs print (bench/logic/), read by
+meas/logic.py (tests/test_logic.py):
+
+| file | what it is |
+|---|---|
+| logic_tb_pass.log | one case, no failure: failures 0 |
+| logic_tb_fail.log | two mismatch lines: failures 2 |
+| logic_tb_missing_case.log | one of two planned cases run, counted as a failure: failures 1 |
+| logic_tb_garbled.log | a line of no known form: refused |
+| logic_tb_two_figures.log | the figure line twice: refused |
+| logic_tb_no_end.log | no end marker: refused |
+| logic_tb_miscount.log | a mismatch line with failures 0: refused |
+| logic_reset_pass.log | every sample taken, nothing unknown: unknowns 0 |
+| logic_reset_unknown.log | one unknown bit: unknowns 1 |
+| logic_reset_short.log | 16 of 17 samples taken: refused |
