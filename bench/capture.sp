@@ -7,6 +7,7 @@ capture: in-phase minus anti-phase output and active power, short range (archite
 *   response_mv   = 1000 (OUT(in) - OUT(anti)) at the readouts, sign kept
 *   power_mw      = mean power from VDD, VREF and IREF, RST to the first readout (-V.I)
 *   windows_short = windows that EN passed in the in-phase capture (must be 1)
+* The record also keeps B, the bank node, for the datasheet's capture plot (make plots).
 
 *---------------------------------------------------------------- include
 .include $ROOT/build/stim/capture.inc
@@ -24,7 +25,7 @@ capture: in-phase minus anti-phase output and active power, short range (archite
 * bench/fixture.sp
 
 *---------------------------------------------------------------- probes
-.save v(out) v(win) v(rst) v(xdut.en) v(vdd) v(vref) v(iref) i(vvdd) i(vvref)
+.save v(out) v(xdut.b) v(win) v(rst) v(xdut.en) v(vdd) v(vref) v(iref) i(vvdd) i(vvref)
 
 *---------------------------------------------------------------- control
 .control
@@ -34,6 +35,7 @@ set wr_vecnames
 set numdgt=15
 tran 10p $&tstop 0 1n
 let out = v(out)
+let b = v(xdut.b)
 let win = v(win)
 let en = v(xdut.en)
 let rst = v(rst)
@@ -42,6 +44,6 @@ let vref = v(vref)
 let iref = v(iref)
 let ivdd = i(vvdd)
 let ivref = i(vvref)
-wrdata capture.txt out win en rst vdd vref iref ivdd ivref
+wrdata capture.txt out b win en rst vdd vref iref ivdd ivref
 .endc
 .end
