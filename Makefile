@@ -9,7 +9,9 @@
 #   make test    pytest on meas/ (known answers, orderings, garbled records)
 #   make capture a short-range capture at tt through signoff, printing the response
 #   make demo    all the set-up on a fresh machine (.venv from requirements.txt), then capture
-#   make clean   remove build/rtl, build/stim and the layout views and extractions
+#   make flow    the sequencer through the stock OpenROAD flow on sky130hd (flow/flow.py, in
+#                build/flow): prints violations, setup and hold slack of the slow and fast corners
+#   make clean   remove build/rtl, build/stim, the layout views and extractions and build/flow
 
 BUILD    := build
 RTL_OUT  := $(BUILD)/rtl
@@ -25,7 +27,7 @@ PYTHON   ?= python3
 STIM_OUT := $(BUILD)/stim
 STIM_SRC := meas/stimulus.py meas/plans.py meas/timing.py
 
-.PHONY: all rtl stim layout extract layout-png test capture demo venv clean
+.PHONY: all rtl stim layout extract layout-png test capture demo venv flow clean
 
 all: rtl stim
 
@@ -96,6 +98,10 @@ test:
 capture: all
 	signoff sim signoff/correlator.toml capture --corner tt
 
+# the command bench `flow` by hand; signoff runs the same script in its run folder
+flow:
+	$(PYTHON) flow/flow.py
+
 # signoff runs the benches' post scripts with the python3 on PATH: the venv's
 venv: $(VENV)/bin/python
 
@@ -108,4 +114,4 @@ demo: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(MAKE) PYTHON=python3 capture
 
 clean:
-	rm -rf $(RTL_OUT) $(STIM_OUT) $(LAYOUT_OUT) $(BUILD)/magic $(BUILD)/extracted
+	rm -rf $(RTL_OUT) $(STIM_OUT) $(LAYOUT_OUT) $(BUILD)/magic $(BUILD)/extracted $(BUILD)/flow

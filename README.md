@@ -62,7 +62,8 @@ the project's, not the specification's.
 | active_power | <= 4 mW | 1.195 mW | | | extracted |
 | amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
 | model_agreement | within +/-10% | not built | | | |
-| logic_bench, logic_reset, flow_* | 0 / >= 0 ns | not built | | | |
+| logic_bench, logic_reset | 0 | not built | | | |
+| flow_violations, flow_setup, flow_hold: stock OpenROAD flow, worst of its slow and fast corners, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 3.97 ns, 0.30 ns (`signoff sim` on branch flow, not in that CI run) | | | routed (sky130hd) |
 | linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.998 | 1.999 | extracted |
 | droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0028% | extracted |
 | mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
@@ -113,6 +114,8 @@ kit under PDK_ROOT and the `signoff` command on PATH), from the repository's roo
                      # prints response_mv, power_mw and windows_short
     make layout      # the drawn cells' views from layout/*.tcl (build/layout, never committed)
     make extract     # the project's own extractions of corr_mult and corr_sw (build/extracted)
+    make flow        # the sequencer through the stock OpenROAD flow on sky130hd (build/flow):
+                     # prints violations and the slack of the slow and fast corners
     bash .ci/run     # the tests: pytest on meas/ and layout/, then the whole sign-off of every
                      # configuration in signoff/, as CI runs them
 
@@ -133,6 +136,7 @@ signoff/correlator.limits.toml is an equal copy of the specification's locked li
 - layout/: one Magic Tcl script a drawn cell; pex.py, the project's own extraction (parallel
   fingers merged, the pockets' junctions that Magic leaves out); png.py, the layout pictures
 - bench/: the benches (plain ngspice decks) and bench/fixture.sp, the host around corr_top
+- flow/: the command bench `flow` (flow.py), the ORFS configuration and the SDC of corr_seq
 - meas/: capture timing and plans, the stimulus writer, record reading and the extraction of
   the figures, the command benches for S11 and wake-up; tests/: its pytest cases and layout/'s
 - signoff/: the configurations, the locked limits' copy, the drawn cells' shared corners
