@@ -14,7 +14,10 @@
 #                reference model, power-on run) in Icarus, into build/logic, as signoff runs it
 #   make capture a short-range capture at tt through signoff, printing the response
 #   make demo    all the set-up on a fresh machine (.venv from requirements.txt), then capture
-#   make clean   remove build/rtl, build/stim, build/logic and the layout views and extractions
+#   make flow    the sequencer through the stock OpenROAD flow on sky130hd (flow/flow.py, in
+#                build/flow): prints violations, setup and hold slack of the slow and fast corners
+#   make clean   remove build/rtl, build/stim, build/logic, build/flow and the layout views and
+#                extractions
 
 BUILD    := build
 RTL_OUT  := $(BUILD)/rtl
@@ -30,7 +33,7 @@ PYTHON   ?= python3
 STIM_OUT := $(BUILD)/stim
 STIM_SRC := meas/stimulus.py meas/plans.py meas/timing.py
 
-.PHONY: all rtl stim layout extract layout-png test logic plots touchstone capture demo venv clean
+.PHONY: all rtl stim layout extract layout-png test logic plots touchstone flow capture demo venv clean
 
 all: rtl stim
 
@@ -116,6 +119,10 @@ logic:
 capture: all
 	signoff sim signoff/correlator.toml capture --corner tt
 
+# the command bench `flow` by hand; signoff runs the same script in its run folder
+flow:
+	$(PYTHON) flow/flow.py
+
 # signoff runs the benches' post scripts with the python3 on PATH: the venv's
 venv: $(VENV)/bin/python
 
@@ -128,4 +135,4 @@ demo: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(MAKE) PYTHON=python3 capture
 
 clean:
-	rm -rf $(RTL_OUT) $(STIM_OUT) $(BUILD)/logic $(LAYOUT_OUT) $(BUILD)/magic $(BUILD)/extracted
+	rm -rf $(RTL_OUT) $(STIM_OUT) $(BUILD)/logic $(LAYOUT_OUT) $(BUILD)/magic $(BUILD)/extracted $(BUILD)/flow

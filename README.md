@@ -63,7 +63,7 @@ the project's, not the specification's.
 | amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
 | model_agreement | within +/-10% | not built | | | |
 | logic_bench, logic_reset: failures and unknown bits of the sequencer in Icarus | <= 0 each | 0, 0 | | | RTL (`signoff sim ... logic --corner tt` on branch logic, not that CI run) |
-| flow_* | 0 / >= 0 ns | not built | | | |
+| flow_violations, flow_setup, flow_hold: stock OpenROAD flow, worst of its slow and fast corners, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 3.97 ns, 0.30 ns (`signoff sim` on branch flow, not in that CI run) | | | routed (sky130hd) |
 | linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.998 | 1.999 | extracted |
 | droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0028% | extracted |
 | mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
@@ -117,6 +117,8 @@ kit under PDK_ROOT and the `signoff` command on PATH), from the repository's roo
     make layout      # the drawn cells' views from layout/*.tcl (build/layout, never committed)
     make extract     # the project's own extractions of corr_mult and corr_sw (build/extracted)
     make logic       # the sequencer's bench in Icarus (build/logic): prints failures, unknowns
+    make flow        # the sequencer through the stock OpenROAD flow on sky130hd (build/flow):
+                     # prints violations and the slack of the slow and fast corners
     bash .ci/run     # the tests: pytest on meas/ and layout/, then the whole sign-off of every
                      # configuration in signoff/, as CI runs them
 
@@ -139,6 +141,7 @@ signoff/correlator.limits.toml is an equal copy of the specification's locked li
 - bench/: the benches (plain ngspice decks) and bench/fixture.sp, the host around corr_top;
   bench/logic/: the sequencer's Icarus benches (self-checking bench, its reference model, the
   power-on run), run by meas/logic.py
+- flow/: the command bench `flow` (flow.py), the ORFS configuration and the SDC of corr_seq
 - meas/: capture timing and plans, the stimulus writer, record reading and the extraction of
   the figures, the command benches for S11 and wake-up; tests/: its pytest cases and layout/'s
 - signoff/: the configurations, the locked limits' copy, the drawn cells' shared corners
