@@ -1,0 +1,199 @@
+"""Model bench (architecture section 6, model), a signoff command bench.
+
+At the corner signoff sets, it runs side by side (meas.runner, four ngspice runs at a time, one
+thread each, signoff's header and netlist in every deck):
+- the block decks of model/decks.py: the multiplier through its terminations with its bias
+  (V_Z0, G_Z and its curvature, Y_Z; the conversion gain into the window path at 4.09, 4.22,
+  4.35, 4.48 and 4.61 GHz and at template amplitudes of 100, 50 and 25 mV; the template-only
+  term; A_m with Z held as multam takes it), the switches with the bank and the amp (g(t)
+  through a window, R_S, R_on, the capacitances at B and Z, the pedestals and the close step's
+  dependence on V_B, the range gate, the hold leakage), the amplifier (gain, offset, bandwidth),
+  and .noise of the multiplier, the switches and the amplifier;
+- the whole circuit's short-range capture, in-phase then anti-phase in one transient (as
+  bench/capture.sp takes them, through meas.stimulus and the sequencer in d_cosim), its own run:
+  no result is shared with another bench.
+It then fits the model's parameters from the block decks alone (model/blocks.py), predicts the
+in-phase minus anti-phase response of that same capture (the same pulse waveforms and window
+timing, model/correlator.py) and prints
+
+    error_pct = 100 (R_model / R_transistors - 1)
+
+with the fitted parameters, R_model and R_transistors, and the noise estimate.  It exits
+non-zero, printing no figure, when a simulation fails or a figure can't be read.
+
+    python3 -m model.bench          (signoff runs it from the project's root)
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import post, runner, stimulus, timing
+from meas.plans import Capture
+from meas.records import RecordError, read
+from model import blocks, decks
+from model import correlator as mc
+
+NS = 1e-9
+PLAN = [Capture("in", 0, "short", 1.0, 1.0), Capture("anti", 3, "short", -1.0, 1.0)]
+TRACES = ("out", "win", "en", "rst", "b", "z")
+
+CAPTURE_CONTROL = """*---------------------------------------------------------------- probes
+.save v(out) v(win) v(rst) v(xdut.en) v(xdut.b) v(xdut.z)
+*---------------------------------------------------------------- control
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 10p $&tstop 0 1n
+let out = v(out)
+let win = v(win)
+let en = v(xdut.en)
+let rst = v(rst)
+let b = v(xdut.b)
+let z = v(xdut.z)
+wrdata capture.txt out win en rst b z
+.endc
+.end
+"""
+
+NOISE_NOTE = ("# noise_*: estimates from .noise (inputs quiet, the window's path on, the reset on,"
+              " the amp at its input's bank), taken through the capture's windowed transfer;"
+              " ngspice has no periodic noise analysis and its devices make no noise in a"
+              " transient")
+
+
+def capture_deck(rundir, plan=PLAN, stem="capture"):
+    """The whole circuit's capture deck: signoff's header and cells, the plan's sources,
+    bench/fixture.sp, spice/corr_top.spice and the sequencer (meas.runner.preamble)."""
+    (Path(rundir) / f"{stem}.inc").write_text(
+        stimulus.deck_sources(plan, f"model bench: {', '.join(c.name for c in plan)}"))
+    return (runner.preamble(f"model bench: whole-circuit capture {stem}", f"{stem}.inc")
+            + CAPTURE_CONTROL.replace("capture.txt", f"{stem}.txt"))
+
+
+def make_decks(rundir):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    # the whole-circuit capture first: it is the longest run
+    return {"capture": capture_deck(rundir), **decks.block_decks(header, netlist)}
+
+
+def transistor_readouts(rundir, plan=PLAN, stem="capture"):
+    """{capture: OUT - VREF at its readout} (V), after checking that EN passed each capture's
+    window (meas.post.checked)."""
+    rec = read(Path(rundir) / f"{stem}.txt", TRACES)
+    vref = float(os.environ["SIGNOFF_VREF"])
+    return {k: v - vref for k, v in post.checked(rec, plan).items()}
+
+
+def pin_waves(t, c, echo_gain=None):
+    """Echo and template of capture c at the pins (stated amplitudes: half the sources' EMF,
+    the waveform meas.stimulus writes), on the grid t (s)."""
+    gain = c.echo if echo_gain is None else echo_gain
+    out = []
+    for amplitude in (timing.ECHO_PIN_V * gain, timing.TMPL_PIN_V * c.tmpl):
+        tv = np.array(stimulus.pulse(c.k, amplitude))
+        out.append(np.interp(t, tv[:, 0] * NS, tv[:, 1], left=0.0, right=0.0))
+    return out
+
+
+def capture_window(c):
+    return mc.Window(timing.window_open(c.k) * NS, timing.WIDTH * NS)
+
+
+def model_readouts(p, plan=PLAN):
+    """{capture: OUT - VREF at its readout} (V) by the model, same waveforms and timing."""
+    out = {}
+    for c in plan:
+        w = capture_window(c)
+        t = mc.grid(w)
+        echo, template = pin_waves(t, c)
+        t_read = timing.readout(c.k, c.rng)[0] * NS
+        out[c.name], _ = mc.short_capture(p, t, echo, template, w, t_read)
+    return out
+
+
+def figures(p, extra, r_model, r_tr, quiet_model):
+    """The bench's figures, in the order printed."""
+    w = capture_window(PLAN[0])
+    noise, parts, kt_c = mc.output_noise(p, w)
+    k435 = complex(mc.conversion_gain(p, 4.35e9))
+    uv = 1e6
+    return {
+        "error_pct": 100.0 * (r_model / r_tr - 1.0),
+        "r_model_mv": 1e3 * r_model,
+        "r_transistors_mv": 1e3 * r_tr,
+        "am_v": k435.real,
+        "am_phase_deg": float(np.degrees(np.angle(k435))),
+        "am_held_v": extra["am_held"],
+        "am_fall_pct": 100.0 * (mc.am(p, 4.61e9) / mc.am(p, 4.09e9) - 1.0),
+        "am_comp_pct": 100.0 * (abs(mc.compression(p, 0.05)) - 1.0),
+        "gz_ms": 1e3 * p.g_z,
+        "gz2_ma_v2": 1e3 * p.g_z2,
+        "vz0_mv": 1e3 * p.v_z0,
+        "ft_pct": mc.feedthrough_pct(p, 4.35e9),
+        "cz_ff": 1e15 * p.c_z,
+        "cb_pf": 1e12 * p.c_b,
+        "clong_pf": 1e12 * p.c_long,
+        "rs_ohm": p.r_s,
+        "ron_ohm": p.r_on,
+        "tau_c_ns": 1e9 * p.tau_c,
+        "k_close_pct": 100.0 * p.k_close,
+        "ileak_pa": 1e12 * p.i_leak,
+        "droop_pct": 100.0 * (1.0 - np.exp(-p.g_leak * 1e-6 / p.c_long)),
+        "amp_gain": p.gain,
+        "amp_f3db_mhz": 1e-6 * p.f3db,
+        "quiet_model_mv": 1e3 * quiet_model,
+        "noise_uv": uv * noise,
+        "noise_mult_uv": uv * np.sqrt(parts["mult"]),
+        "noise_switch_uv": uv * np.sqrt(parts["switch"]),
+        "noise_reset_uv": uv * np.sqrt(parts["reset"]),
+        "noise_amp_uv": uv * np.sqrt(parts["amp"]),
+        "kt_c_uv": uv * np.sqrt(kt_c),
+    }
+
+
+def evaluate(rundir, temp_c):
+    """Fit, predict and compare from the records in rundir: the figures, or an exception."""
+    p, extra = blocks.params(rundir, temp_c)
+    tr = transistor_readouts(rundir)
+    r_tr = tr["in"] - tr["anti"]
+    if r_tr == 0:
+        raise RecordError("the transistors' response is zero")
+    mo = model_readouts(p)
+    r_model = mo["in"] - mo["anti"]
+    quiet = mc.short_capture(p, *_quiet(PLAN[0]))[0]
+    figs = figures(p, extra, r_model, r_tr, quiet)
+    bad = [k for k, v in figs.items() if not np.isfinite(v)]
+    if bad:
+        raise ValueError(f"figure(s) not finite: {', '.join(bad)}")
+    return figs
+
+
+def _quiet(c):
+    """Arguments of short_capture for a capture with both inputs quiet at c's window."""
+    w = capture_window(c)
+    t = mc.grid(w)
+    return t, np.zeros_like(t), np.zeros_like(t), w, timing.readout(c.k, c.rng)[0] * NS
+
+
+def main():
+    rundir = Path(os.environ["SIGNOFF_DIR"])
+    errors = runner.run_all(rundir, make_decks(rundir))
+    if errors:
+        print("model: " + "\n".join(errors), file=sys.stderr)
+        return 1
+    try:
+        figs = evaluate(rundir, float(os.environ["SIGNOFF_TEMP"]))
+    except (blocks.BlockError, RecordError, ValueError, KeyError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    print(NOISE_NOTE)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

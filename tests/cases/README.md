@@ -24,3 +24,16 @@ Inputs of layout/dnw.py, the project's own extraction of corr_mult's pocket junc
 | dnw_garbled.pockets | a line with five fields: refused |
 | dnw_empty.pockets | comments and no pocket: refused |
 | dnw_unknown_body.pockets | a body that is no net of the netlist: refused |
+
+Results of the model's block decks (model/blocks.py, tests/test_model.py): a log of the deck sw_c
+as ngspice leaves it, and garbled copies that blocks.figures must refuse with a BlockError:
+
+| file | what it is |
+|---|---|
+| model_sw_c.log | the figures of sw_c among ngspice's own lines: read |
+| model_sw_c_missing.log | c_long_pf left out |
+| model_sw_c_garbled.log | c_open_pf = 5.15.73 |
+| model_sw_c_nan.log | gleak_ps = nan |
+| model_sw_c_twice.log | c_short_pf printed twice |
+| model_sw_c_empty_value.log | c_open_pf with no value |
+| model_sw_g_truncated.txt | a wrdata record of g(t) whose last row stops after its time |
