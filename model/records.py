@@ -49,7 +49,7 @@ PFA = 1e-3
 
 def _corner_env(rundir):
     """Point meas.runner and meas.post at the bench run's header, netlist and .spiceinit."""
-    rundir = Path(rundir)
+    rundir = Path(rundir).resolve()
     header, netlist = rundir / "header.spice", rundir / "cells.spice"
     for f in (header, netlist):
         if not f.is_file():
