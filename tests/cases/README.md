@@ -40,3 +40,16 @@ meas/logic.py (tests/test_logic.py):
 | logic_reset_pass.log | every sample taken, nothing unknown: unknowns 0 |
 | logic_reset_unknown.log | one unknown bit: unknowns 1 |
 | logic_reset_short.log | 16 of 17 samples taken: refused |
+
+Results of the model's block decks (model/blocks.py, tests/test_model.py): a log of the deck sw_c
+as ngspice leaves it, and garbled copies that blocks.figures must refuse with a BlockError:
+
+| file | what it is |
+|---|---|
+| model_sw_c.log | the figures of sw_c among ngspice's own lines: read |
+| model_sw_c_missing.log | c_long_pf left out |
+| model_sw_c_garbled.log | c_open_pf = 5.15.73 |
+| model_sw_c_nan.log | gleak_ps = nan |
+| model_sw_c_twice.log | c_short_pf printed twice |
+| model_sw_c_empty_value.log | c_open_pf with no value |
+| model_sw_g_truncated.txt | a wrdata record of g(t) whose last row stops after its time |
