@@ -25,6 +25,7 @@ non-zero, printing no figure, when a simulation fails or a figure can't be read.
 """
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -179,6 +180,7 @@ def _quiet(c):
 
 
 def main():
+    start = time.monotonic()
     rundir = Path(os.environ["SIGNOFF_DIR"])
     errors = runner.run_all(rundir, make_decks(rundir))
     if errors:
@@ -191,6 +193,8 @@ def main():
         return 1
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
+    # the bench's own wall time, for CI's summary (not a row)
+    print(f"wall_s = {time.monotonic() - start:.1f}")
     print(NOISE_NOTE)
     return 0
 
