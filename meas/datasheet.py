@@ -6,7 +6,7 @@
 RUN is the run folder of `signoff run signoff/correlator.toml`; its spec/values.csv holds every
 row's value at each corner and sample. RUN_CELL are the run folders of the drawn cells' own
 configurations (signoff/corr_*.toml). Every row of the configurations is listed, with min,
-typical (tt; the mean over samples for a mismatch row) and max over tt, ss_cold and ff_hot, and
+typical (tt; the mean over samples for a mismatch row, the mean for a row on mean -/+ 3 sigma) and max over tt, ss_cold and ff_hot, and
 the netlists it ran on. signoff's values.csv says "schematic" for every top-level run, since
 corr_amp and corr_bias are not drawn: the column View below says which cells ran as what, from
 the bench (VIEWS). A row with no value in the run is printed as "no value", never left out.
@@ -94,7 +94,12 @@ def table(config, run):
             continue
         xs = [v for _, v in got]
         at_tt = [v for w, v in got if w.split()[0].startswith("tt")]
-        if s.get("samples"):
+        if s.get("statistic"):
+            # signoff's statistic of the samples: one value (mean, sigma), or mean - 3 sigma and
+            # mean + 3 sigma (3sigma), whose midpoint is the mean
+            typ = statistics.fmean(xs)
+            corners = got[0][0]
+        elif s.get("samples"):
             typ = statistics.fmean(xs)
             corners = f"tt, {len(xs)} samples (sigma {fmt(statistics.stdev(xs))})" \
                 if len(xs) > 1 else "tt"

@@ -38,11 +38,14 @@ Layouts of the drawn cells (docs/layout_CELL.png, written by `make layout-png`):
 
 ## Results
 
-From .ci/run in a clean clone of commit 28d4c61 on 2026-12-20, with an empty HOME: 49 tests
-passed; wall time 570 s on 8 cores (correlator 505 s, corr_mult 58 s, corr_bank 35 s, corr_sw
-20 s, corr_term 12 s, side by side); build/signoff/NAME/spec/values.csv of that run. Verdicts:
-SIGNOFF PASS for corr_term, corr_bank and corr_sw; SIGNOFF OPEN for correlator and corr_mult,
-with everything open in signoff/pending.
+From .ci/run in a clean clone of commit c66b068 on 2026-12-21, with an empty HOME: 97 tests
+passed; wall time 902 s on 8 cores (correlator 805 s, corr_mult 93 s, corr_bank 46 s, corr_sw
+25 s, corr_term 14 s, side by side; inside correlator's run the model bench took 159, 154 and
+176 s at tt, ss_cold and ff_hot and the flow 195 s); build/signoff/NAME/spec/values.csv of that
+run. Verdicts: SIGNOFF PASS for corr_term, corr_bank and corr_sw; SIGNOFF OPEN for correlator
+and corr_mult, with only the project's own A_m rows open (signoff/pending). The datasheet,
+docs/datasheet.md, has every row with its min, typical and max and the view it ran on, the
+further figures, noise and detection from the model, and the plots.
 
 "Extracted" means the drawn cells (corr_mult, corr_term, corr_bank, corr_sw) ran as their
 extracted netlists (the project's own for corr_mult and corr_sw: `make extract`) with corr_amp
@@ -50,7 +53,7 @@ and corr_bias as schematics and corr_top's marked estimates of the routes betwee
 labels such runs "schematic" in values.csv, since two cells are not drawn. Rows marked (own) are
 the project's, not the specification's.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlists |
+| Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | response: in-phase minus anti-phase, short range | >= 10 mV | 15.15 mV | 15.65 mV | 12.72 mV | extracted |
 | response_typical | >= 10 mV | 15.15 mV | | | extracted |
@@ -60,27 +63,27 @@ the project's, not the specification's.
 | pd_current: VDD and VREF in power-down | <= 2 uA | | | 1.018 uA | extracted |
 | long_vs_short: eight pulses against one | within +/-15% | +1.37% | -0.31% | +3.62% | extracted |
 | active_power | <= 4 mW | 1.195 mW | | | extracted |
+| model_agreement: model against the transistors, in-phase minus anti-phase | within +/-10% | +0.79% | +0.25% | +0.08% | model against extracted |
 | amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
-| model_agreement | within +/-10% | not built | | | |
-| logic_bench, logic_reset: failures and unknown bits of the sequencer in Icarus | <= 0 each | 0, 0 | | | RTL (`signoff sim ... logic --corner tt` on branch logic, not that CI run) |
-| flow_violations, flow_setup, flow_hold: stock OpenROAD flow, worst of its slow and fast corners, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 3.97 ns, 0.30 ns (`signoff sim` on branch flow, not in that CI run) | | | routed (sky130hd) |
+| logic_bench, logic_reset: failures and unknown output bits of the sequencer in Icarus | <= 0 each | 0, 0 | | | RTL |
+| flow_violations, flow_setup, flow_hold: stock OpenROAD flow, worst of its slow and fast corners, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 3.97 ns, 0.30 ns | | | routed (sky130hd) |
 | linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.998 | 1.999 | extracted |
 | droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0028% | extracted |
-| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
+| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz, Z held | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
 | response_samples (own, L4): every one of 30 samples | >= 10 mV | 13.80 to 16.15 mV | | | extracted |
 | out_in_range_samples (own, L1): OUT to the amp's linear range, 5 readouts, 30 samples | >= 0 mV | 521 to 628 mV | | | extracted |
 | out_in_range (own, L1): longrange readouts | >= 0 mV | 600 mV | 581 mV | 664 mV | extracted |
 | quiet offset OUT - VREF (L1, no bar): short range | | -42.3 mV; mean -37.9, sigma 52.4 mV over 30 samples | -11.9 mV | -25.2 mV | extracted |
 | quiet offset, long range (L1, no bar): sigma over 30 samples | | 51.6 mV | | | extracted |
 | pedestal steps at B (L1, no bar): RST's fall / window open / window close / net | | -8.5 / +8.9 / -11.4 / -11.1 mV | -6.8 / +7.5 / -9.4 / -8.6 mV | -10.8 / +10.6 / -12.8 / -13.0 mV | extracted (switch, bank) |
-| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 88.4, 71.3 deg | 81.6, 73.0 deg | 77.0, 80.0 deg | extracted load |
-| bias_overshoot (own, L2): worst line | <= 10% | 3.9% | 6.4% | 2.1% | extracted load |
+| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 88.4, 71.3 deg | 81.6, 73.0 deg | 77.0, 80.0 deg | schematic bias, extracted load |
+| bias_overshoot (own, L2): worst line | <= 10% | 3.9% | 6.4% | 2.1% | schematic bias, extracted load |
 | pin_shunt (own, L3) | <= 350 fF | 152 fF | 150 fF | 154 fF | extracted |
 | bank_ratio (own, R2): long over short at B | 8 +/- 1% | 8.014 | 7.967 | 8.011 | extracted |
 | windows_short, windows_long (own) | 1, 8 | 1, 8 | 1, 8 | 1, 8 | extracted |
 | back_to_back (own) | within +/-1% | | -0.0068% | | extracted |
 | wake_read_before_reset (own) | >= 1 ns | | 79.42 ns | | plan |
-| seq (own): windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | | RTL |
+| seq (own): windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | | RTL (d_cosim) |
 
 The drawn cells alone (signoff/CELL.toml, kind analog: DRC in KLayout and Magic, LVS and
 extraction passed for each; figures from their extracted netlists in the same run):
@@ -93,24 +96,32 @@ extraction passed for each; figures from their extracted netlists in the same ru
 | corr_sw | tau_c with the bank, R_Z 150 ohm | 2.8 to 5 ns | 3.49 ns | 4.36 ns | 2.88 ns | 990 um2 |
 
 Planted faults, each caught in that run: tests/faults/amp_miller_cap.patch (corr_amp's Miller
-capacitor a decade small; amp_phase_margin fails) and tests/faults/mult_body_contacts.patch
-(corr_mult's body contacts left off; LVS fails). tests/faults/seq_sync_release.patch (the
-sequencer's RST released through a flop on CLK) came later: `signoff run
-signoff/correlator.toml --only faults` on branch logic caught it by logic_bench (2576 failures).
+capacitor a decade small; amp_phase_margin fails), tests/faults/bias_reference_finger.patch
+(corr_bias's reference diode with one finger: every bias current doubles, A_m and the model's
+gain fall; the response row fails), tests/faults/seq_sync_release.patch (the sequencer's RST
+released through a flop on CLK; logic_bench fails) and tests/faults/mult_body_contacts.patch
+(corr_mult's body contacts left off in its layout script; LVS fails).
+
+The model (model/, docs/model.md) takes its parameters at each corner from block simulations of
+the same netlists and predicts the capture's response; its records too long for CI (linearity
+sweep, detection over code-modulated trains, noise spectra) are make targets whose results are in
+docs/model_records.md. In short, at tt: one capture's noise at OUT 1.36 mV rms (an estimate from
+.noise, mostly corr_bias's bias lines, docs/failures.md 29); Pd = 0.5 at Pfa = 1e-3 for an echo
+of 586 uV (127-chip code) and 279 uV (1023-chip code).
 
 Known limits of the extraction: Magic counts every MIM about 4.4% high (metal4 over metal3
 under the MIM taken as wiring, docs/failures.md 25), and extracts the deep n-well pockets as
 overlap capacitance only, which layout/pex.py completes on corr_mult's inner nodes and
 corr_top.spice on the ports (marked estimates); wire resistance is not extracted.
 
-What is not met or not built yet stands in signoff/pending, which CI prints; the review table
-is docs/review.md, the design failures are in docs/failures.md and the tries on A_m in
-docs/attempts/mult_gain.md.
+What is not met stands in signoff/pending, which CI prints; the review table is docs/review.md,
+the design failures are in docs/failures.md and the tries on A_m in docs/attempts/mult_gain.md.
 
 ## Use
 
-On a fresh machine of this kind (ngspice with d_cosim, Icarus, Magic, Netgen, KLayout, the sky130A
-kit under PDK_ROOT and the `signoff` command on PATH), from the repository's root:
+On a fresh machine of this kind (ngspice with d_cosim, Icarus, Magic, Netgen, KLayout, OpenROAD
+with its flow scripts in FLOW_HOME, Yosys, the sky130A kit under PDK_ROOT and the `signoff`
+command on PATH), from the repository's root:
 
     make demo        # .venv from requirements.txt, builds, then a short-range capture at tt:
                      # prints response_mv, power_mw and windows_short
@@ -119,8 +130,12 @@ kit under PDK_ROOT and the `signoff` command on PATH), from the repository's roo
     make logic       # the sequencer's bench in Icarus (build/logic): prints failures, unknowns
     make flow        # the sequencer through the stock OpenROAD flow on sky130hd (build/flow):
                      # prints violations and the slack of the slow and fast corners
-    bash .ci/run     # the tests: pytest on meas/ and layout/, then the whole sign-off of every
-                     # configuration in signoff/, as CI runs them
+    make model-records  # the model's long records at tt (docs/model_records.md, plots)
+    make plots       # the datasheet's capture, S11 and wake-up plots from a signoff run's
+                     # records (RUN=build/signoff/correlator by default)
+    make touchstone  # one .s1p a pin and a corner from that run's S11 records (build/touchstone)
+    bash .ci/run     # the tests: pytest (meas/, model/, the logic runner, layout/), then the
+                     # whole sign-off of every configuration in signoff/, as CI runs them
 
 ## Sign-off
 
@@ -143,8 +158,12 @@ signoff/correlator.limits.toml is an equal copy of the specification's locked li
   power-on run), run by meas/logic.py
 - flow/: the command bench `flow` (flow.py), the ORFS configuration and the SDC of corr_seq
 - meas/: capture timing and plans, the stimulus writer, record reading and the extraction of
-  the figures, the command benches for S11 and wake-up; tests/: its pytest cases and layout/'s
+  the figures, the command benches for S11, wake-up and the logic, the datasheet's plots and
+  table (plots.py, datasheet.py); tests/: the pytest cases of meas/, model/ and layout/
+- model/: the behavioural model (the equations, its block decks, detection over code-modulated
+  trains) and the command bench `model`; docs/model.md
 - signoff/: the configurations, the locked limits' copy, the drawn cells' shared corners
   (corners.part.toml) and the pending list
 - tests/faults/: the planted faults, each a patch that signoff applies to a copy
-- docs/: review table, design failures, the tries of docs/attempts/, the layout pictures
+- docs/: the datasheet (datasheet.md), the model (model.md, model_records.md), review table,
+  design failures, the tries of docs/attempts/, the plots and layout pictures

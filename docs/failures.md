@@ -200,3 +200,20 @@ entry; the whole runs are in the README's results.
     P: 82, 89 and 68 deg (biasloop tt, ss_cold, ff_hot), biaswake settle_ns 155 ns, wake_ns 175 ns
     at ss_cold (wakeup); with the bias back at its first currents 88, 82 and 77 deg and biaswake
     204 ns; the wake-up figure is in the README.
+29. **The capture's noise is the bias lines'.** Seen: the model's noise estimate from .noise
+    (make model-records at commit 5a51e9a, docs/model_records.md) puts 1.36 mV rms at OUT for one
+    short capture at tt, 1.28 mV of it from the multiplier, and 0.47 mV in all with the four
+    bias lines fed from noiseless sources. Cause: corr_bias's line noise, flicker mostly, reaches
+    the gates through the 3.1 kohm bias resistors (corner 26 MHz with the 2 pF couplings) and
+    moves Z as the echo does. Open: no row bounds the noise; the in-phase minus anti-phase
+    difference and a host's accumulation over a code take out its slow part (the detection
+    records state how much); a filter on each line (an RC in corr_bias, or larger bias
+    resistors) is the way to take the rest, at the cost of wake-up time.
+30. **read_slang synthesised the sequencer's latches differently.** Seen: with Yosys's
+    read_slang the flow got plain latches gated by PD | RST, with PD folded into their data, so
+    that armed could catch 1 as PD falls with RST low; Yosys's own SystemVerilog reader gives
+    the intended latch with its reset from PD (sky130_fd_sc_hd__dlrtp). Fix: the flow reads the
+    RTL with the default reader (flow/config.mk says why); the logic bench runs the RTL.
+31. **Icarus's $isunknown on a concatenation.** Seen: the logic bench's reference model read
+    unknown everywhere: Icarus 13 returned 1 for $isunknown({a, b, c}) with every bit known.
+    Fix: the bench tests one bit at a time (bench/logic/).

@@ -8,13 +8,13 @@ signoff/pending.
 
 | # | Finding | Test or run that shows it | State |
 |---|---|---|---|
-| R1 | Gain budget: A_m at the pins, not at the gates; coupling loss; 0.3 ns window tail | bench multam (corr_mult driven through four corr_term from 50 ohm, biased by corr_bias) prints am_v at 4.35 GHz referred to the pins; own rows mult_gain_tt (>= 7.5 /V at tt) and mult_gain (>= 6 /V at every corner), on the extracted multiplier and terminations; corr_mult.toml's row mult_gain; locked row response (capture.response_mv) on the extracted core; the tries on the bias for the drawn multiplier (docs/failures.md 19, docs/attempts/mult_gain.md) | built on the extracted core; the response is met at every corner, A_m's own rows stand open in signoff/pending (7.25 /V at tt, 5.86 /V at ff_hot) |
+| R1 | Gain budget: A_m at the pins, not at the gates; coupling loss; 0.3 ns window tail | bench multam (corr_mult driven through four corr_term from 50 ohm, biased by corr_bias) prints am_v at 4.35 GHz referred to the pins; own rows mult_gain_tt (>= 7.5 /V at tt) and mult_gain (>= 6 /V at every corner), on the extracted multiplier and terminations; corr_mult.toml's row mult_gain; locked row response (capture.response_mv) on the extracted core; the tries on the bias for the drawn multiplier (docs/failures.md 19, docs/attempts/mult_gain.md) | built on the extracted core; the response is met at every corner, A_m's own rows stand open in signoff/pending (7.25 /V at tt, 5.86 /V at ff_hot, CI run of commit c66b068); the model bench takes A_m with Z loaded as in a capture too (7.64 /V at tt) and predicts the response within +0.08 to +0.79% (locked row model_agreement) |
 | R2 | Long range drifts out at ff_hot | locked row long_vs_short (longrange.long_short_pct) at every corner; window 1.0 ns lead, 0.3 ns tail in meas/timing.py; B7's trim unit C_T re-sized from the extracted switch and bank (spice/corr_bank.spice, docs/failures.md 25, 26); swreset prints bank_ratio, all that B holds in long over short range, own row bank_ratio (8 +/- 1%) at every corner; corr_bank.toml's row bank_ratio on the bank alone | built on the extracted core |
 | R3 | Synchronous reset release loses the first count | rtl/corr_seq.sv clears and loads asynchronously on RST; the top-level runs count the windows that EN passes: own rows windows_short (capture, = 1) and windows_long (longrange, = 8) at every corner; bench seq (sequencer alone in d_cosim): own rows seq_windows_short, seq_windows_long; WIN recurs every PRF period and the readout follows the first window that must not be captured (meas/plans.py); bench logic (bench/logic/, meas/logic.py): self-checking Icarus bench against a reference model written from the architecture's text, RST's fall at 39.0 to 39.8 ns after a CLK edge, locked row logic_bench (0 failures); planted fault tests/faults/seq_sync_release.patch (RST released through a flop on CLK) fails it | built |
 | R4 | d_cosim bridges double-count and under-drive; SEL unknown before the first RST | adc_bridge with in_low = in_high = vdd/2, dac_bridge 0 / vdd with unknown low and 100 ps edges, every delay set (spice/corr_top.spice); PD clears count, EN, SEL and DONE; own rows windows_long (= 8), seq_unknown_bits (= 0); locked row logic_reset (bench logic's power-on run in Icarus: EN, SEL, DONE known after PD, with PD seen as an edge and as a level from time zero); locked row pd_current at ff_hot | built |
 | R5 | Power-down current could pass by its sign | meas/extract.py pd_current_ua = mean(-I(VDD)) + mean(abs(I(VREF))) and refuses a mean(-I(VDD)) below -1 nA; pytest cases test_pd_current_of_known_leaky_record, test_pd_current_wrong_sign_raises, test_post_pdcurrent_wrong_sign_prints_no_figure; power_mw from -V.I (test_power_known_answer); response kept signed (test_response_known_answer_and_both_orderings_of_runs) | built |
 | R6 | Reset too weak for the long-range bank | bench b2b at ss_cold: a fresh in-phase long capture, an anti-phase one, then an in-phase one right after it; own row back_to_back (within 1% of the response); bench swreset prints the reset residue from 50 mV (resid_uv) | built |
-| R7 | CI time | .ci/run prints its wall time; S11 and the wake-up grid run one ngspice a deck side by side (meas/runner.py); PWL vertices across the pulses only (meas/stimulus.py) | built; the time stands in the issue's closing note of each CI run |
+| R7 | CI time | .ci/run prints its wall time; S11 and the wake-up grid run one ngspice a deck side by side (meas/runner.py); PWL vertices across the pulses only (meas/stimulus.py) | built; .ci/run also prints the model bench's and the flow's own times (CI run of commit c66b068: 902 s in all, the model 154 to 176 s a corner and the flow 195 s inside correlator's 805 s) |
 | I4.1 | Wake-up captures 150 ns apart are read after the next capture replaced them (issue 4, case 1) | the wake-up plan spaces the captures of one transient 375 ns apart, so each is read 100 ns after its second window and before the next capture's RST rises; 15 transients with PD falling 25 ns apart fill the 25 ns grid, each in both polarities (meas/timing.py, meas/wakeup.py); own row wake_read_before_reset (wakeup.read_margin_ns, the least time from a readout to the next RST, at least 1 ns: 79.42 ns by the plan); pytest test_wake_plan_fills_the_grid checks the grid and the order of readout and reset for every transient, and test_plans_read_each_capture_before_the_next_reset every other bench; the stimulus writer refuses a plan that breaks the order (meas/plans.py check) | fixed |
 | L1 | Quiet offset over mismatch; pedestal steps | the capture bench adds a quiet capture and prints quiet_offset_mv at every corner (stretch row quiet_offset, no bar); the feedthrough transient adds an anti-phase and a long-range quiet capture, and prints per sample quiet_offset_mv and quiet_long_offset_mv (stretch rows quiet_offset_mean, quiet_offset_sigma, quiet_long_offset_sigma over 30 samples, no bar) and out_margin_mv, OUT's least distance from the amplifier's linear range 0.25 V to VDD - 0.25 V over all five readouts, short and long range: own row out_in_range_samples (>= 0 in every sample) and out_in_range on longrange at every corner; swreset prints rst_step_mv, open_step_mv, close_step_mv beside ped_total_mv and ped_mv (stretch rows pedestal_*); pytest test_post_feedthrough_known_answer, test_out_margin_is_negative_outside_the_linear_range | built; the pedestal over its 5 mV budget stands in signoff/pending (budget/pedestal) |
 | L2 | Stability of corr_bias's loops not shown | corr_bias is corr_bias_core with its two OTAs' sense inputs brought out; bench biasloop breaks each loop there as amploop breaks the amplifier (Middlebrook), under the product's load (corr_mult, four corr_term), and steps each line (the lower loop's reference through its break, VREF for the upper); own rows bias_pm_lower, bias_pm_upper (>= 60 deg) and bias_overshoot (<= 10%) at every corner. It found the upper loop railed at ff_hot and the lower one at 43 deg (docs/failures.md 17, 18), both fixed | fixed |

@@ -75,3 +75,17 @@ signoff/pending with the figures of the CI run named in the README (about 7.25 /
 extracted core. The levers left: the follower's pocket (smaller, or the follower folded so that
 its source strips face inward), and the stack current (a larger multiplier against the same
 replica), each with its own cost in coupling loss and power.
+
+## What the model adds (issue 7; analysis, not a fourth try)
+
+The model bench (model/, docs/model.md) takes the multiplier's gain two ways at each corner:
+am_held_v, with Z held by an ideal source as multam takes it, and am_v, with Z driving the
+window path as it does in a capture. In `signoff sim signoff/correlator.toml model --corner C`
+at commit 5a51e9a (2026-12-21) they read 7.20 / 8.18 / 5.81 /V held and 7.64 / 8.75 / 6.08 /V
+loaded at tt / ss_cold / ff_hot: in a capture Z ripples at twice the carrier against an output
+conductance that the template modulates, which adds baseband current. The own rows keep
+multam's definition, the one they were set with (holding Z is what the architecture's budget
+meant by "A_m as the corr_mult bench measures it"); redefining the figure to the loaded gain
+would meet them by a change of measurement, not of circuit, so the rows stay open as they are.
+The locked response row, computed by the model from the loaded gain within +0.1 to +0.8% of
+the transistors, is what A_m serves.
