@@ -53,3 +53,7 @@ as ngspice leaves it, and garbled copies that blocks.figures must refuse with a 
 | model_sw_c_twice.log | c_short_pf printed twice |
 | model_sw_c_empty_value.log | c_open_pf with no value |
 | model_sw_g_truncated.txt | a wrdata record of g(t) whose last row stops after its time |
+
+Input of meas/datasheet.py (tests/test_docs_gen.py): datasheet_values.csv, a few rows of a
+signoff run's spec/values.csv in its own form (three corners of response, feedthrough's mean -/+
+3 sigma, three mismatch samples of response_samples), taken from the CI run of commit c66b068.
