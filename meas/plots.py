@@ -60,17 +60,23 @@ def capture_traces(run):
             rec["win"][sel], spans)
 
 
-def s11_curves(run):
-    """{corner: {pin: (f in GHz, S11 in dB)}} from the s11 records of each corner."""
+def reflections(run):
+    """{corner: {pin: (f in Hz, S11 complex)}} from the s11 records of each corner: Z_in =
+    V(pin) / I(into pin), S11 against 50 ohm."""
     out = {}
     for corner in CORNERS:
         out[corner] = {}
         for pin in PINS:
             rec = read(Path(run) / "spec" / "s11" / corner / f"s11_{pin}.txt", ("vpin", "ipin"))
             z = rec["vpin"] / rec["ipin"]
-            gamma = (z - Z0) / (z + Z0)
-            out[corner][pin] = (rec["frequency"] / 1e9, 20.0 * np.log10(np.abs(gamma)))
+            out[corner][pin] = (rec["frequency"], (z - Z0) / (z + Z0))
     return out
+
+
+def s11_curves(run):
+    """{corner: {pin: (f in GHz, S11 in dB)}} from the s11 records of each corner."""
+    return {corner: {pin: (f / 1e9, 20.0 * np.log10(np.abs(g))) for pin, (f, g) in by_pin.items()}
+            for corner, by_pin in reflections(run).items()}
 
 
 def wake_curve(run):
@@ -144,19 +150,15 @@ def plots(run, outdir):
 def touchstone(run, outdir):
     """One-port Touchstone files (S, magnitude-angle, 50 ohm) of each pin at each corner."""
     import skrf
-    curves = {}
-    for corner in CORNERS:
-        for pin in PINS:
-            rec = read(Path(run) / "spec" / "s11" / corner / f"s11_{pin}.txt", ("vpin", "ipin"))
-            z = rec["vpin"] / rec["ipin"]
-            curves[(pin, corner)] = (rec["frequency"], (z - Z0) / (z + Z0))
+    curves = reflections(run)
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
-    for (pin, corner), (f, g) in curves.items():
-        net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"),
-                           s=g.reshape(-1, 1, 1), z0=Z0,
-                           name=f"corr_top_{PINS[pin].lower()}_{corner}")
-        net.write_touchstone(str(outdir / net.name), form="ma")
+    for corner, by_pin in curves.items():
+        for pin, (f, g) in by_pin.items():
+            net = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"),
+                               s=g.reshape(-1, 1, 1), z0=Z0,
+                               name=f"corr_top_{PINS[pin].lower()}_{corner}")
+            net.write_touchstone(str(outdir / net.name), form="ma")
 
 
 def main(argv):
