@@ -80,8 +80,16 @@ XMPB1 GLR NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8
 XGLPD GLR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRDL GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XFL FLR FLR BL BL sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTLA BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
-XTLB BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
+* core copy: two by two units of the core's own finger (w=2 nf=1), each its own instance so
+* that each draws its own mismatch. The kit's corner offset of V_T scales with the instance's
+* total width, so these units sit about 7 mV under the cores' w=32 nf=16 at ff_hot and about
+* 7 mV over them at ss_cold (equal at tt): the replica's V_ov - V_DS0 tracks the cores' to
+* that much against the 100 mV it keeps. w=4 nf=2 is refused by the model at ff outside
+* ngspice's hsa mode (Pclm < 0).
+XTLA1 BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTLA2 BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTLB1 BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTLB2 BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- OTA holding VGL at GLR through P (the followers' common gate): lvt NMOS pair (input
 * near 0.8 V at ss_cold), 5 uA; VGL on the output side (P falls as VGL rises) ----
@@ -139,8 +147,10 @@ XNQR4 NQR3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5 ad=0.29 as=0.29 p
 XXQRPD XQR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFHRPD FHR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFH FHR FHR AH AH sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTHA AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
-XTHB HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=4 nf=2 l=0.15 ad=1 as=1.2 pd=5 ps=6
+XTHA1 AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTHA2 AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTHB1 HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTHB2 HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS1 XR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 
 * ---- VFH: FVF copy from Q, 5 uA ----

@@ -12,7 +12,7 @@
 * - triode cores w=32 nf=16: W.L = 4.8 um2 (>= 2 um2 for V_T matching); K = mu Cox W/L sets
 *   G_Z = 2 g_f K (V_ov - V_DS0); multam tt read G_Z = 5.7 mS (R_Z = 175 ohm).
 * - followers w=32 nf=16: same finger as the core and as the replica.
-* - corr_bias copies each half at 1/16 (replica follower w=2 nf=1, core two w=4 nf=2 in series)
+* - corr_bias copies each half at 1/16 (replica follower w=2 nf=1, core 2 x 2 units w=2 nf=1)
 *   at 10 uA: 0.19 mA a sub-circuit, 0.37 mA from VDD (multam tt). Its R_D puts the follower
 *   gate about 70 mV under the core gate (72 mV ss_cold, 74 mV ff_hot, .op of multam), so V_ov - V_DS0 >= 0.1 V: .op at tt read V_GS - V_th =
 *   0.143 V on the cores with V_DS0 = 41 mV.
