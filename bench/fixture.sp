@@ -1,7 +1,7 @@
 * fixture: the host around corr_top for the top-level benches (architecture sections 2 and 5).
 * Included by each top-level deck after its stimulus (build/stim/BENCH.inc, from meas/plans.py),
-* which defines the PWL sources e_pwl (echo EMF), t_pwl (template EMF), rst_s, rng_s, pd_s, the
-* transient's stop time tstop (.csparam) and iref_on. signoff supplies vdd, vref and iref_ua.
+* which defines the sources e_pwl (echo EMF), t_pwl (template EMF), rst_s, rng_s, pd_s, win_s,
+* clk_s, the transient's stop time tstop (.csparam) and iref_on. signoff supplies vdd, vref and iref_ua.
 
 * ---- supplies and references ----
 VVDD  vdd  0 {vdd}
@@ -26,9 +26,7 @@ VITP tp_r tmpl_p DC 0 AC 0
 VITN tn_r tmpl_n DC 0 AC 0
 
 * ---- CMOS controls from 50 ohm, 200 ps edges (50 % points on time) ----
-* WIN opens at 100 ns + k 125 ns for 5.58 ns; CLK rises 62.5 ns after each window's centre
-VWIN win_s 0 PULSE(0 {vdd} 99.9n 0.2n 0.2n 5.38n 125n)
-VCLK clk_s 0 PULSE(0 {vdd} 40.19n 0.2n 0.2n 62.3n 125n)
+* win_s and clk_s come with the stimulus (meas/stimulus.py, from meas/timing.py)
 RWIN win_s win 50
 RCLK clk_s clk 50
 RRST rst_s rst 50

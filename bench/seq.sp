@@ -1,21 +1,18 @@
 * seq: corr_seq (RTL in d_cosim, Icarus) through its bridges, a short-range then a long-range capture
 *
-* Time plan (50 % points). Window centres t_k = 62.5 ns + k 125 ns; WIN opens
-* 3.14 ns before a centre (1.0 ns lead on the 4.28 ns envelope) and closes
-* 2.44 ns after it (0.3 ns tail): 5.58 ns. CLK rises 62.5 ns after each centre,
-* at k 125 ns. PD falls at 50 ns.
-*   short: RANGE 0, RST 124.36 to 164.36 ns, captures the window at 187.5 ns;
-*          DONE expected from the CLK edge at 250 ns, read at 490 to 495 ns.
-*   long:  RANGE 1 at 300 ns, RST 499.36 to 539.36 ns, captures the windows at
-*          562.5 to 1437.5 ns; RANGE falls again at 1000 ns, which SEL must
-*          ignore; DONE expected from the CLK edge at 1500 ns, read at the end.
-* Each RST fall lies 39.36 ns after a CLK edge and 85.64 ns before the next.
+* Time plan (50 % points), from meas/timing.py through build/stim/timing.inc: CLK rises at
+* k 125 ns; each window opens t_clk_after_open before a CLK rise and lasts t_width. PD falls
+* at 50 ns.
+*   short: RANGE 0, RST high 60 to 20 ns before the window at topen + 125 ns opens.
+*   long:  RANGE 1 at 300 ns, RST likewise before the window at topen + 500 ns; RANGE falls
+*          again at 1000 ns, which SEL must ignore.
 
 *----------------------------------------------------------------
 * Include
 *----------------------------------------------------------------
-* none: no analog cells; signoff supplies models, .temp and {vdd}.
+* no analog cells; signoff supplies models, .temp and {vdd}.
 * d_cosim loads $ROOT/build/rtl/corr_seq_cosim.vvp (make rtl).
+.include $ROOT/build/stim/timing.inc
 
 *----------------------------------------------------------------
 * Options
@@ -25,18 +22,16 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param tprf  = 125n      $ 8 MHz PRF
-.param tedge = 200p      $ edges of the host's CMOS drivers
-.param tc0   = 62.5n     $ first window centre
-.param tlead = 3.14n     $ window opens before the centre: 2.14 ns half base + 1.0 ns lead
-.param twin  = 5.58n     $ window width: 4.28 ns base + 1.0 ns lead + 0.3 ns tail
+.param tprf  = {t_prf}
+.param tedge = {t_edge}
+.param topen = {t_prf - t_clk_after_open}
 .param tpd   = 50n       $ PD falls
-.param trst1 = 124.36n   $ first RST rises: 20 ns + 40 ns before the window at 187.5 ns opens
-.param trst2 = 499.36n   $ second RST rises: likewise for the window at 562.5 ns
+.param trst1 = {topen + tprf - 60n}
+.param trst2 = {topen + 4*tprf - 60n}
 .param twrst = 40n       $ RST high time
 .param trng1 = 300n      $ RANGE rises (between the captures)
 .param trng0 = 1000n     $ RANGE falls (inside the long capture: SEL must hold)
-.param tstop = 1600n     $ past the 9th window of the long range (1562.5 ns)
+.param tstop = 1600n     $ past the 9th window of the long range
 .param rs    = 50        $ source impedance of each control input
 .param cin   = 50f       $ pin and wiring load at each control input
 .csparam vh    = {vdd/2}
@@ -54,7 +49,7 @@ VRST rst_s 0 PWL(0 0
 + {trst1-tedge/2} 0 {trst1+tedge/2} {vdd} {trst1+twrst-tedge/2} {vdd} {trst1+twrst+tedge/2} 0
 + {trst2-tedge/2} 0 {trst2+tedge/2} {vdd} {trst2+twrst-tedge/2} {vdd} {trst2+twrst+tedge/2} 0)
 VCLK clk_s 0 PULSE(0 {vdd} {tprf-tedge/2} {tedge} {tedge} {tprf/2-tedge} {tprf})
-VWIN win_s 0 PULSE(0 {vdd} {tc0-tlead-tedge/2} {tedge} {tedge} {twin-tedge} {tprf})
+VWIN win_s 0 PULSE(0 {vdd} {topen-tedge/2} {tedge} {tedge} {t_width-tedge} {tprf})
 
 RPD  pd_s  pd  {rs}
 RRNG rng_s rng {rs}

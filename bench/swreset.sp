@@ -5,6 +5,8 @@
 * include
 *----------------------------------------------------------------
 * models, corner and the cells come from signoff (corr_sw, corr_bank, corr_amp by name)
+* the window's width t_width (meas/timing.py; make stim)
+.include $ROOT/build/stim/timing.inc
 
 *----------------------------------------------------------------
 * options
@@ -23,7 +25,8 @@
 * slope of the ramp that measures B's parasitics (V/s)
 .param slope = 1e6
 * timing (s): RST1 (long range) 2 to 42 ns; SEL falls at 50 ns; RST2 (short) 60 to 100 ns;
-* window 1 (pedestal) at 120 ns, 5.58 ns; window 2 (tau) 150 to 200 ns, Z step at 175 ns
+* window 1 (pedestal) at 120 ns, t_width; window 2 (tau) 150 to 200 ns, Z step at 175 ns
+.csparam t_conducted = {120.1n + t_width - 0.18n}
 .param tr = 200p
 .param tdig = 100p
 
@@ -40,10 +43,10 @@ VPD  pd 0 dc 0
 * Z: ideal source at VREF behind R_Z, stepping at 175 ns
 VZS  zs 0 pwl(0 {vref} 175n {vref} 175.01n {vref+vz})
 RZ   zs z {rz}
-* RST and WIN from 50 Ohm with 200 ps edges (50% to 50% widths 40 ns and 5.58 ns)
+* RST and WIN from 50 Ohm with 200 ps edges (50% to 50% widths 40 ns and t_width)
 VRST rsts 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 60n 0 60.2n {vdd} 100n {vdd} 100.2n 0)
 RRST rsts rst 50
-VWIN wins 0 pwl(0 0 120n 0 120.2n {vdd} 125.58n {vdd} 125.78n 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0)
+VWIN wins 0 pwl(0 0 120n 0 120.2n {vdd} {120n+t_width} {vdd} {120.2n+t_width} 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0)
 RWIN wins win 50
 * EN and SEL as the logic's dac_bridges give them: 0 / VDD, 100 ps edges
 VEN  en 0 dc {vdd}
@@ -99,12 +102,12 @@ meas tran vbp1 find v(b) at=145n > /dev/null
 let ped_mv = (vbp1 - vbp0)*1e3
 * the steps of a capture at B, one by one (review finding L1), Z at VREF, short range:
 *   rst_step_mv    RST's fall at 100 ns: B after it (115 ns) less B while RST held it (99 ns)
-*   open_step_mv   the window's opening and its 5.4 ns of conduction: B at 125.5 ns, just
-*                  before WIN starts to fall, less B at 115 ns
-*   close_step_mv  the window's close: B at 145 ns less B at 125.5 ns
+*   open_step_mv   the window's opening and its conduction: B just before WIN starts to
+*                  fall (t_conducted), less B at 115 ns
+*   close_step_mv  the window's close: B at 145 ns less B at t_conducted
 *   ped_total_mv   all three: B at 145 ns less B at 99 ns (= the three steps' sum)
 meas tran vbr0 find v(b) at=99n > /dev/null
-meas tran vbw1 find v(b) at=125.5n > /dev/null
+meas tran vbw1 find v(b) at=$&t_conducted > /dev/null
 let rst_step_mv = (vbp0 - vbr0)*1e3
 let open_step_mv = (vbw1 - vbp0)*1e3
 let close_step_mv = (vbp1 - vbw1)*1e3

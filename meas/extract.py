@@ -58,6 +58,14 @@ def windows_passed(rec, vdd, t0_ns=None, t1_ns=None):
     return count
 
 
+def rises(t, v, level):
+    """Times (s) at which the record v(t) crosses level upward, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    idx = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    return [float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in idx]
+
+
 def power_mw(rec, t0_ns, t1_ns, iref_a):
     """Mean power delivered by the VDD, VREF and IREF sources over [t0, t1], mW.
 

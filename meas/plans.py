@@ -13,8 +13,30 @@ from meas import timing
 
 # k: first window captured; rng: "short" or "long"; echo, tmpl: gains of the echo and template
 # pulses in the capture's windows (-1 inverts the echo: anti-phase); name: the readout's name;
-# hold: a second readout this long (ns) after the first, before the next capture (droop)
-Capture = namedtuple("Capture", "name k rng echo tmpl hold", defaults=(0.0,))
+# hold: a second readout this long (ns) after the first, before the next capture (droop);
+# shift: the capture's windows close this much later (ns) than timing.WIDTH sets; only: the
+# one window of the capture (0 to 7) that carries the echo, or None for all of them
+Capture = namedtuple("Capture", "name k rng echo tmpl hold shift only",
+                     defaults=(0.0, 0.0, None))
+
+# the window's close moved around its optimum (bench window), in ns
+CLOSE_SHIFTS = (-1.0, -0.3, 0.0, 0.3, 1.0)
+
+
+def shift_name(shift):
+    """Name of a close shift in the window bench's figures: m1, m0p3, 0, p0p3, p1."""
+    text = f"{abs(shift):g}".replace(".", "p")
+    return text if shift == 0 else ("m" if shift < 0 else "p") + text
+
+
+def weights_plan(pulses):
+    """Long captures, in-phase and anti-phase, with the echo in one window each (bench
+    weights): a pulse's share of the held result."""
+    plan = []
+    for n, j in enumerate(pulses):
+        plan += [Capture(f"in_{j + 1}", 20 * n, "long", 1.0, 1.0, only=j),
+                 Capture(f"anti_{j + 1}", 20 * n + 10, "long", -1.0, 1.0, only=j)]
+    return plan
 
 PLANS = {
     # the quiet capture gives the output offset at every corner (review finding L1)
@@ -42,6 +64,12 @@ PLANS = {
     "b2b": [Capture("fresh_in", 0, "long", 1.0, 1.0),
             Capture("anti", 10, "long", -1.0, 1.0),
             Capture("b2b_in", 20, "long", 1.0, 1.0)],
+    # the response with the window's close moved by each of CLOSE_SHIFTS
+    "window": [Capture(f"{tag}_{shift_name(s)}", 6 * n + 3 * m, "short", gain, 1.0, shift=s)
+               for n, s in enumerate(CLOSE_SHIFTS)
+               for m, (tag, gain) in enumerate((("in", 1.0), ("anti", -1.0)))],
+    # the long range's eight pulse weights, two pulses a transient (command bench weights)
+    **{f"weights_{j}": weights_plan((j, j + 1)) for j in range(0, 8, 2)},
 }
 
 def windows(c):

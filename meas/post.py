@@ -89,32 +89,47 @@ def s11(d):
     return {"s11_db": worst}
 
 
-def wake_responses(d):
+def wake_responses(d, records=None):
     """{d_ns: response_mv} from the records of the wake-up transients in folder d."""
+    records = records or wake_records(d)
     responses = {}
     for d0 in timing.WAKE_CLASSES:
-        v = {}
-        for pol, tag in ((1, "in"), (-1, "anti")):
-            plan = plans.wake_plan(d0, pol)
-            v[tag] = checked(read(d / f"wake_{int(d0):03d}_{tag}.txt", TRACES), plan)
+        v = {tag: checked(*records[d0, tag]) for tag in ("in", "anti")}
         for dd, k in timing.wake_captures(d0):
             responses[dd] = 1e3 * (v["in"][f"in_{int(dd)}"] - v["anti"][f"anti_{int(dd)}"])
     return responses
 
 
-def read_margin_ns():
-    """Least time (ns) from a wake-up capture's readout to the next capture's RST rise in the
-    same transient, from the plans (issue 4, case 1: a capture read after the next RST would
-    report the next capture's result)."""
-    return min(margin for d0 in timing.WAKE_CLASSES
-               for _, _, margin in plans.reset_margins(plans.wake_plan(d0, 1)))
+def read_margin(rec, plan):
+    """Least time (ns) from a capture's readout to the next capture's RST rise, RST's rises
+    taken from the record (a capture read after the next RST would report the next one)."""
+    rst_rises = extract.rises(rec["time"], rec["rst"], _vdd() / 2.0)
+    if len(rst_rises) != len(plan):
+        raise RecordError(f"RST rose {len(rst_rises)} times in the record, the plan has "
+                          f"{len(plan)} captures")
+    margins = []
+    for c, t_next in zip(plan, rst_rises[1:]):
+        extract.readout(rec, c.k, c.rng, extra_ns=c.hold)
+        margins.append(t_next / extract.NS - plans.read_end(c))
+    return min(margins) if margins else float("inf")
+
+
+def wake_records(d):
+    """{(d0, tag): (record, plan)} of the wake-up transients in folder d."""
+    out = {}
+    for d0 in timing.WAKE_CLASSES:
+        for pol, tag in ((1, "in"), (-1, "anti")):
+            out[d0, tag] = (read(d / f"wake_{int(d0):03d}_{tag}.txt", TRACES),
+                            plans.wake_plan(d0, pol))
+    return out
 
 
 def wakeup(d):
-    responses = wake_responses(d)
+    records = wake_records(d)
+    responses = wake_responses(d, records)
     return {"wake_ns": extract.wake_ns(responses, timing.WAKE_REF, 0.01, timing.WAKE_GRID),
             "settled_mv": responses[timing.WAKE_REF],
-            "read_margin_ns": read_margin_ns()}
+            "read_margin_ns": min(read_margin(rec, plan) for rec, plan in records.values())}
 
 
 def pdcurrent(d):
@@ -151,6 +166,47 @@ def linearity(d):
     return {"ratio": (v["in"] - v["anti"]) / half}
 
 
+def window(d):
+    """The response with the window's close moved by each of plans.CLOSE_SHIFTS, as a change
+    against the response at the close that meas.timing sets (%)."""
+    v = checked(read(d / "window.txt", TRACES), plans.PLANS["window"])
+    r = {s: v[f"in_{plans.shift_name(s)}"] - v[f"anti_{plans.shift_name(s)}"]
+         for s in plans.CLOSE_SHIFTS}
+    if abs(r[0.0]) < 1e-6:
+        raise RecordError(f"zero response at the nominal close ({r[0.0]:.3g} V)")
+    out = {"response_mv": 1e3 * r[0.0]}
+    out.update({f"close_{plans.shift_name(s)}_pct": 100.0 * (r[s] / r[0.0] - 1.0)
+                for s in plans.CLOSE_SHIFTS if s != 0.0})
+    return out
+
+
+# an 8-chip code on the template, the echo's code shifted by one PRF period: the chip products
+# sum to zero, so with equal weights the long capture reads zero
+CODE = (1, 1, 1, -1, 1, -1, -1, 1)
+
+
+def weights(d):
+    """Each pulse's share of the held long-range result (in-phase minus anti-phase with the
+    echo in that window alone, mV), and the sidelobe that they give the shifted 8-chip code
+    (% of the aligned code's result)."""
+    w = {}
+    for name, plan in plans.PLANS.items():
+        if name.startswith("weights_"):
+            v = checked(read(d / f"{name}.txt", TRACES), plan)
+            for c in plan:
+                if c.name.startswith("in_"):
+                    j = c.name[3:]
+                    w[int(j)] = 1e3 * (v[f"in_{j}"] - v[f"anti_{j}"])
+    if sorted(w) != list(range(1, 9)):
+        raise RecordError(f"pulse weights found for {sorted(w)}, not 1 to 8")
+    weight = [w[j] for j in range(1, 9)]
+    products = [CODE[j] * CODE[j - 1] for j in range(8)]
+    out = {f"weight_{j}_mv": w[j] for j in range(1, 9)}
+    out["weights_sum_mv"] = sum(weight)
+    out["sidelobe_pct"] = 100.0 * sum(x * p for x, p in zip(weight, products)) / sum(weight)
+    return out
+
+
 def b2b(d):
     v = checked(read(d / "b2b.txt", TRACES), plans.PLANS["b2b"])
     scale = v["fresh_in"] - v["anti"]
@@ -158,7 +214,7 @@ def b2b(d):
 
 
 BENCHES = {f.__name__: f for f in (capture, feedthrough, s11, wakeup, pdcurrent, longrange,
-                                    linearity, b2b)}
+                                    linearity, window, weights, b2b)}
 
 
 def report(bench, rundir):

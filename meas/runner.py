@@ -35,6 +35,27 @@ def preamble(title, stimulus):
     ]) + "\n"
 
 
+def capture_control(stem):
+    """Probes and control section of a top-level capture transient, its record stem.txt."""
+    return CAPTURE_CONTROL.replace("STEM", stem)
+
+
+CAPTURE_CONTROL = """.save v(out) v(win) v(rst) v(xdut.en)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 10p $&tstop 0 1n
+let out = v(out)
+let win = v(win)
+let en = v(xdut.en)
+let rst = v(rst)
+wrdata STEM.txt out win en rst
+.endc
+.end
+"""
+
+
 def _run(rundir, stem):
     log = rundir / f"{stem}.log"
     with log.open("w") as fh:

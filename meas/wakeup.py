@@ -13,22 +13,6 @@ import sys
 
 from meas import runner, stimulus, timing
 
-CONTROL = """.save v(out) v(win) v(rst) v(xdut.en)
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran 10p $&tstop 0 1n
-let out = v(out)
-let win = v(win)
-let en = v(xdut.en)
-let rst = v(rst)
-wrdata {stem}.txt out win en rst
-.endc
-.end
-"""
-
-
 def decks(rundir):
     out = {}
     for d0 in timing.WAKE_CLASSES:
@@ -36,7 +20,7 @@ def decks(rundir):
             stem = f"wake_{int(d0):03d}_{tag}"
             (rundir / f"{stem}.inc").write_text(stimulus.wake_sources(d0, pol))
             out[stem] = (runner.preamble(f"wakeup class d0 = {int(d0)} ns, {tag}-phase",
-                                         f"{stem}.inc") + CONTROL.format(stem=stem))
+                                         f"{stem}.inc") + runner.capture_control(stem))
     return out
 
 

@@ -322,9 +322,91 @@ def test_post_wakeup_from_records(tmp_path, monkeypatch):
             plan_record(tmp_path / f"wake_{int(d0):03d}_{tag}.txt", plan, reads)
     figures = post.wakeup(tmp_path)
     assert figures["wake_ns"] == 300.0
-    # 375 ns spacing: read at window + 235.58 ns, next RST rises at window + 315 ns
-    assert figures["read_margin_ns"] == pytest.approx(79.42)
+    # 375 ns spacing: read at window + 125 + WIDTH + 105 ns, next RST rises at window + 315 ns
+    # (the record's 0.1 ns step puts RST's 50 % point 0.05 ns early)
+    assert figures["read_margin_ns"] == pytest.approx(315.0 - 230.0 - timing.WIDTH - 0.05)
     assert figures["settled_mv"] == pytest.approx(15.0 * (1 - math.exp(-2000 / 60)), rel=1e-9)
+
+
+def test_read_margin_comes_from_the_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    plan = plans.wake_plan(timing.WAKE_CLASSES[0], 1)
+    rec = read(plan_record(tmp_path / "w.txt", plan, {c.name: 0.9 for c in plan}))
+    nominal = post.read_margin(rec, plan)
+    # a host that raises the second capture's RST 30 ns early: the margin falls by 30 ns
+    t = rec["time"] * 1e9
+    second = timing.rst_fall(plan[1].k) - timing.RST_HIGH
+    rst = rec["rst"].copy()
+    rst[(t >= second - 30.0) & (t < second)] = 1.8
+    assert post.read_margin({**rec, "rst": rst}, plan) == pytest.approx(nominal - 30.0, abs=0.2)
+    # a capture whose RST never rose: refused
+    rst[(t >= second - 30.0) & (t < second + timing.RST_HIGH)] = 0.0
+    with pytest.raises(RecordError, match="RST rose"):
+        post.read_margin({**rec, "rst": rst}, plan)
+
+
+def test_rises_known_answer_and_none():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert extract.rises(t, np.array([0.0, 1.0, 0.0, 0.0, 2.0]), 0.5) == [0.5, 3.25]
+    assert extract.rises(t, np.zeros(5), 0.5) == []
+
+
+def window_reads(responses):
+    return {f"{tag}_{plans.shift_name(s)}": 0.9 + sign * responses[s] / 2
+            for s in plans.CLOSE_SHIFTS for tag, sign in (("in", 1), ("anti", -1))}
+
+
+def test_post_window_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    r = {-1.0: 0.018, -0.3: 0.0198, 0.0: 0.02, 0.3: 0.0196, 1.0: 0.017}
+    plan_record(tmp_path / "window.txt", plans.PLANS["window"], window_reads(r))
+    figures = post.window(tmp_path)
+    assert figures["response_mv"] == pytest.approx(20.0)
+    assert figures["close_m1_pct"] == pytest.approx(-10.0)
+    assert figures["close_m0p3_pct"] == pytest.approx(-1.0)
+    assert figures["close_p0p3_pct"] == pytest.approx(-2.0)
+    assert figures["close_p1_pct"] == pytest.approx(-15.0)
+
+
+def test_post_window_refuses_a_zero_response(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    r = {s: 0.0 for s in plans.CLOSE_SHIFTS}
+    plan_record(tmp_path / "window.txt", plans.PLANS["window"], window_reads(r))
+    with pytest.raises(RecordError, match="zero"):
+        post.window(tmp_path)
+
+
+def write_weights(folder, weights_mv):
+    for name, plan in plans.PLANS.items():
+        if name.startswith("weights_"):
+            reads = {}
+            for c in plan:
+                w = weights_mv[c.only] * 1e-3
+                reads[c.name] = 0.9 + (w / 2 if c.name.startswith("in_") else -w / 2)
+            plan_record(folder / f"{name}.txt", plan, reads)
+
+
+def test_post_weights_known_answer_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_weights(tmp_path, [1, 2, 3, 4, 5, 6, 7, 8])
+    figures = post.weights(tmp_path)
+    assert [figures[f"weight_{j}_mv"] for j in range(1, 9)] == pytest.approx(range(1, 9))
+    assert figures["weights_sum_mv"] == pytest.approx(36.0)
+    # chip products of the shifted code: + + + - - - + -, so (1 + 2 + 3 - 4 - 5 - 6 + 7 - 8) / 36
+    assert figures["sidelobe_pct"] == pytest.approx(-1000.0 / 36.0)
+    write_weights(tmp_path, [8, 7, 6, 5, 4, 3, 2, 1])
+    assert post.weights(tmp_path)["sidelobe_pct"] == pytest.approx(100.0 * (8 + 7 + 6 - 5 - 4 - 3 + 2 - 1) / 36.0)
+    # equal weights: the code's chip products cancel
+    write_weights(tmp_path, [2] * 8)
+    assert post.weights(tmp_path)["sidelobe_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_post_weights_refuses_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_weights(tmp_path, [1] * 8)
+    (tmp_path / "weights_4.txt").unlink()
+    with pytest.raises(RecordError):
+        post.weights(tmp_path)
 
 
 FT_READS = {"in": 0.96, "tmpl": 0.903, "quiet": 0.9, "anti": 0.84, "quiet_long": 0.95}
@@ -393,6 +475,26 @@ def test_pulse_shape():
     # the integral of the squared envelope is BASE/3 = 1.43 ns (architecture section 4)
     env = np.maximum(0.0, 1.0 - abs(t - timing.apex(0)) / (timing.BASE / 2))
     assert np.trapezoid(env ** 2, t) == pytest.approx(1.4267, abs=1e-3)
+
+
+def test_shift_names():
+    assert [plans.shift_name(x) for x in plans.CLOSE_SHIFTS] == ["m1", "m0p3", "0", "p0p3", "p1"]
+
+
+def test_echo_in_one_window_and_shifted_closes():
+    plan = plans.weights_plan((2,))
+    echo, tmpl = stimulus.gains_of(plan)
+    k = plan[0].k
+    assert [echo[k + j] for j in range(9)] == [0, 0, 1, 0, 0, 0, 0, 0, 0]
+    assert all(tmpl[k + j] == 1 for j in range(9))
+    shifted = [plans.Capture("a", 2, "short", 1, 1, shift=-0.5)]
+    levels = stimulus.window_levels(shifted, 800.0)
+    closes = [t for (t, v), (_, w) in zip(levels, levels[1:]) if v == 1 and w == 0]
+    widths = [closes[k] + timing.EDGE / 2 - timing.window_open(k) for k in range(len(closes))]
+    assert widths[0] == pytest.approx(timing.WIDTH)
+    assert widths[2] == pytest.approx(timing.WIDTH - 0.5)   # the capture's window
+    assert widths[3] == pytest.approx(timing.WIDTH - 0.5)   # and its first uncaptured one
+    assert widths[4] == pytest.approx(timing.WIDTH)
 
 
 def test_gains_refuse_a_window_in_two_captures():
