@@ -3,7 +3,11 @@
 Compiles and runs two Icarus programs around rtl/corr_seq.sv (bench/logic/):
   corr_seq_tb        the self-checking bench against the reference model corr_seq_ref,
                      directed cases and fixed-seed random sequences: prints failures;
-  corr_seq_reset_tb  the power-on run (every state x, then PD, then RST): prints unknowns.
+  corr_seq_reset_tb  power-on runs of eight copies, some with PD or RST high from time zero
+                     with no event: prints the unknown output bits after each copy's first
+                     clearing level, and the copies that end with the wrong windows, DONE or SEL.
+The figure failures is the bench's failures plus the power-on run's wrong results; unknowns is
+the power-on run's unknown bits.
 Each log is read line by line against the forms that its bench writes; a compile error or
 warning, a non-zero exit of vvp, a line of no known form, a figure line missing or repeated,
 a missing end marker, or a count that disagrees with the lines behind it is an error: the
@@ -46,10 +50,13 @@ TB_FORMS = {
     "end": re.compile(r"^end of logic bench$"),
 }
 RESET_FORMS = {
-    "power-on": re.compile(rf"^power-on at {T}, (u_edge|u_level): EN [01xz], SEL [01xz], DONE [01xz]$"),
-    "unknown": re.compile(rf"^unknown at {T}, sample (\w+), (u_edge|u_level), (EN|SEL|DONE): [xz]$"),
+    "power-on": re.compile(rf"^power-on at {T}, (\w+): EN [01xz], SEL [01xz], DONE [01xz]$"),
+    "unknown": re.compile(rf"^unknown at {T}, sample (\w+), (\w+), (EN|SEL|DONE): [xz]$"),
+    "result": re.compile(r"^result (\w+): windows (\d+) of (\d+), DONE ([01xz]), SEL ([01xz]) of ([01])$"),
     "samples": re.compile(r"^samples: (\d+) of (\d+)$"),
+    "results": re.compile(r"^results: (\d+) of (\d+)$"),
     "figure": re.compile(r"^unknowns = (\d+)$"),
+    "wrong": re.compile(r"^wrong results = (\d+)$"),
     "end": re.compile(r"^end of reset bench$"),
 }
 
@@ -94,19 +101,35 @@ def read_failures(text):
     return failures, found
 
 
+def wrong_result(m):
+    """True when a result line's copy missed its windows, DONE or SEL."""
+    windows, planned, done, sel, sel_planned = m.groups()[1:]
+    return windows != planned or done != "1" or sel != sel_planned
+
+
 def read_unknowns(text):
-    """unknowns from corr_seq_reset_tb's log, checked against the lines behind it."""
+    """unknowns and wrong results from corr_seq_reset_tb's log, checked against the lines
+    behind them."""
     found = classify(text, RESET_FORMS, "corr_seq_reset_tb")
-    if len(found["samples"]) != 1:
-        raise LogicError("corr_seq_reset_tb: no single 'samples' line")
+    if len(found["samples"]) != 1 or len(found["results"]) != 1 or len(found["wrong"]) != 1:
+        raise LogicError("corr_seq_reset_tb: no single 'samples', 'results' or 'wrong results' line")
     taken, planned = (int(g) for g in found["samples"][0].groups())
     if planned == 0 or taken != planned:
         raise LogicError(f"corr_seq_reset_tb: {taken} of {planned} samples taken")
+    given, copies = (int(g) for g in found["results"][0].groups())
+    names = [m.group(1) for m in found["result"]]
+    if copies == 0 or given != copies or len(names) != copies or len(set(names)) != copies:
+        raise LogicError(f"corr_seq_reset_tb: {given} of {copies} results said given, "
+                         f"{len(names)} result lines for {len(set(names))} copies")
     unknowns = int(found["figure"][0].group(1))
     if unknowns != len(found["unknown"]):
         raise LogicError(f"corr_seq_reset_tb: unknowns {unknowns}, but "
                          f"{len(found['unknown'])} unknown lines")
-    return unknowns, found
+    wrong = int(found["wrong"][0].group(1))
+    if wrong != sum(wrong_result(m) for m in found["result"]):
+        raise LogicError(f"corr_seq_reset_tb: wrong results {wrong}, but "
+                         f"{sum(wrong_result(m) for m in found['result'])} wrong result lines")
+    return unknowns, wrong, found
 
 
 def build_and_run(out, top):
@@ -145,19 +168,20 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         failures, tb = read_failures(build_and_run(out, "corr_seq_tb"))
-        unknowns, rs = read_unknowns(build_and_run(out, "corr_seq_reset_tb"))
+        unknowns, wrong, rs = read_unknowns(build_and_run(out, "corr_seq_reset_tb"))
     except (LogicError, OSError) as err:
         print(f"logic: {err}", file=sys.stderr)
         return 1
     run, planned = tb["cases"][0].groups()
     taken, _ = rs["samples"][0].groups()
-    print(f"logic: {run} of {planned} cases, {taken} power-on samples; logs in {out}",
-          file=sys.stderr)
+    copies, _ = rs["results"][0].groups()
+    print(f"logic: {run} of {planned} cases, {taken} power-on samples of {copies} copies; "
+          f"logs in {out}", file=sys.stderr)
     for m in (tb["mismatch"] + tb["undecided"] + tb["short"])[:20]:
         print(f"logic: {m.group(0)}", file=sys.stderr)
-    for m in rs["unknown"][:20]:
+    for m in [m for m in rs["result"] if wrong_result(m)] + rs["unknown"][:20]:
         print(f"logic: {m.group(0)}", file=sys.stderr)
-    print(f"failures = {failures}")
+    print(f"failures = {failures + wrong}")
     print(f"unknowns = {unknowns}")
     return 0
 

@@ -39,19 +39,31 @@ def test_empty_log_raises():
         read_failures("")
 
 
-@pytest.mark.parametrize("name, answer", [
-    ("logic_reset_pass.log", 0),
-    ("logic_reset_unknown.log", 1),
+@pytest.mark.parametrize("name, unknowns, wrong", [
+    ("logic_reset_pass.log", 0, 0),
+    ("logic_reset_unknown.log", 1, 0),
+    ("logic_reset_wrong.log", 1, 1),   # a copy that passed no window and ended with DONE x
 ])
-def test_unknowns_known_answers(name, answer):
-    assert read_unknowns(text(name))[0] == answer
+def test_unknowns_known_answers(name, unknowns, wrong):
+    assert read_unknowns(text(name))[:2] == (unknowns, wrong)
 
 
-def test_short_reset_run_raises():
+@pytest.mark.parametrize("name", [
+    "logic_reset_short.log",
+    "logic_reset_missing_result.log",
+    "logic_reset_twice.log",
+    "logic_reset_wrong_miscount.log",
+])
+def test_garbled_reset_logs_raise(name):
     with pytest.raises(LogicError):
-        read_unknowns(text("logic_reset_short.log"))
+        read_unknowns(text(name))
 
 
 def test_reset_log_is_no_bench_log():
     with pytest.raises(LogicError):
         read_failures(text("logic_reset_pass.log"))
+
+
+def test_bench_log_is_no_reset_log():
+    with pytest.raises(LogicError):
+        read_unknowns(text("logic_tb_pass.log"))

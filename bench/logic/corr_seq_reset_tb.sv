@@ -1,28 +1,23 @@
-// corr_seq_reset_tb: power-on test of the capture sequencer in Icarus (bench
-// `logic`, figure logic.unknowns).
+// corr_seq_reset_tb: power-on test of the capture sequencer in Icarus.
 //
-// Icarus starts every variable at x: the state of rtl/corr_seq.sv and every
-// input the bench has not driven yet. The run applies PD, then RST, as the
-// host does after power-on, and counts the unknown (x or z) bits of EN, SEL
-// and DONE at each sample. Two copies run side by side:
-//   u_edge : PD goes from x to 1 at 5 ns, an edge the RTL can see;
-//   u_level: PD is 1 from time zero (its declaration), so no PD edge ever
-//            comes; only the level reaches the state. The RTL gates EN and
-//            DONE with a latch that PD resets by level (its header), which
-//            this copy tests.
-// RST, RANGE and CLK stay x until 20 ns, so the first sample sees PD alone.
-//
-// Time plan (ns): PD 1 at 5 (u_edge); RST 0, RANGE 1 (long range), CLK 0 at
-// 20; CLK rises at 62.5 + k 125; PD falls at 100; RST high from 311.86 to
-// 351.86 (0.64 ns before the edge at 312.5, 39.36 ns after it, as
-// bench/seq.sp); ten more rising edges, the eighth of which completes the
-// long capture. Samples 0.1 ns after each event; 17 samples planned.
+// Eight copies of rtl/corr_seq.sv, each with its own PD, RST and RANGE. A
+// level given by a declaration's initial value is there from time zero with
+// no event, as from a host that holds PD or RST high through power-up, and
+// the copies started that way get a clock that stays low until after their
+// first RST: only the level can clear their state. From its first
+// clearing level on, every output bit of a copy must be known at every sample
+// (one after each input change and each CLK edge), and at the end each copy
+// must have passed its planned windows (EN high at a window's centre, CLK's
+// fall) with DONE high and SEL at its range.
 //
 // Output lines, one of:
-//   power-on at T ns, COPY: EN e, SEL s, DONE d      before PD; not counted
+//   power-on at T ns, COPY: EN e, SEL s, DONE d      before any clearing level
 //   unknown at T ns, sample S, COPY, SIG: v
+//   result COPY: windows N of E, DONE d, SEL s of r
 //   samples: N of M
-//   unknowns = N                                     only when every sample ran
+//   results: N of M
+//   unknowns = N
+//   wrong results = N
 //   end of reset bench
 
 `timescale 1ns/1ps
@@ -31,97 +26,169 @@ module corr_seq_reset_tb;
 
     localparam real T_PRF   = 125.0;
     localparam real SETTLE  = 0.1;
-    localparam int  PLANNED = 17;
+    localparam real T_END   = 1437.5;   // the 12th rising CLK edge
+    localparam real T_LATE  = 187.5;    // the late clock's first edge
+    localparam int  COPIES  = 8;
+    localparam int  PLANNED = 32;       // 9 input events, 12 rising and 11 falling CLK edges
 
-    logic CLK, RST, RANGE;     // x until 20 ns
-    logic PD;                  // x until 5 ns: u_edge
-    logic PD_LEVEL = 1'b1;     // 1 from time zero: u_level
+    // copies
+    localparam int PD_EDGE       = 0;   // PD x, 1 at 5 ns; RST from 311.86 to 351.86 ns
+    localparam int PD_LEVEL      = 1;   // PD from time zero; RST as PD_EDGE
+    localparam int PD_RST_SHORT  = 2;   // PD from time zero; RST from 10 to 101.86 ns; late clock
+    localparam int PD_RST_LONG   = 3;
+    localparam int RST_SHORT     = 4;   // RST from time zero to 101.86 ns, PD low
+    localparam int RST_LONG      = 5;
+    localparam int RST_PD_SHORT  = 6;   // RST and PD from time zero, PD falls at 30 ns
+    localparam int RST_PD_LONG   = 7;
 
-    logic en_e, sel_e, done_e;
-    logic en_l, sel_l, done_l;
+    string NAME [COPIES] = '{"pd_edge", "pd_level", "pd_rst_short", "pd_rst_long",
+                             "rst_short", "rst_long", "rst_pd_short", "rst_pd_long"};
+    int    WINDOWS [COPIES] = '{8, 8, 1, 8, 1, 8, 1, 8};
 
-    corr_seq u_edge  (.CLK(CLK), .RST(RST), .RANGE(RANGE), .PD(PD),
-                      .EN(en_e), .SEL(sel_e), .DONE(done_e));
-    corr_seq u_level (.CLK(CLK), .RST(RST), .RANGE(RANGE), .PD(PD_LEVEL),
-                      .EN(en_l), .SEL(sel_l), .DONE(done_l));
+    // power-on levels: declarations' initial values, no event
+    logic pd  [COPIES] = '{1'bx, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1};
+    logic rst [COPIES] = '{1'bx, 1'bx, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1};
+    logic rng [COPIES] = '{1'bx, 1'bx, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
+    logic CLK;                          // x until 20 ns, rising at 62.5 + k 125 ns
+    logic clk_late = 1'b0;              // CLK from T_LATE on
 
+    logic en [COPIES];
+    logic sel [COPIES];
+    logic done [COPIES];
+
+    for (genvar i = 0; i < COPIES; i++) begin : g_copy
+        wire clk = (i > PD_LEVEL) ? clk_late : CLK;
+        corr_seq u_seq (.CLK(clk), .RST(rst[i]), .RANGE(rng[i]), .PD(pd[i]),
+                        .EN(en[i]), .SEL(sel[i]), .DONE(done[i]));
+    end
+
+    bit live [COPIES] = '{0, 1, 1, 1, 1, 1, 1, 1};   // a clearing level has come
+    int windows [COPIES] = '{0, 0, 0, 0, 0, 0, 0, 0};
     int unknowns = 0;
     int taken    = 0;
+    int rises    = 0;
+    int falls    = 0;
 
     function automatic bit unknown(logic v);
         return v !== 1'b0 && v !== 1'b1;
     endfunction
 
-    task automatic count_bit(input string sample, input string copy, input string sig,
-                             input logic v);
+    task automatic count_bit(input string sample, input int i, input string sig, input logic v);
         if (unknown(v)) begin
             unknowns++;
-            $display("unknown at %0.3f ns, sample %s, %s, %s: %b", $realtime, sample, copy, sig, v);
+            $display("unknown at %0.3f ns, sample %s, %s, %s: %b",
+                     $realtime, sample, NAME[i], sig, v);
         end
     endtask
 
     task automatic sample(input string name);
         #(SETTLE);
         taken++;
-        count_bit(name, "u_edge", "EN", en_e);
-        count_bit(name, "u_edge", "SEL", sel_e);
-        count_bit(name, "u_edge", "DONE", done_e);
-        count_bit(name, "u_level", "EN", en_l);
-        count_bit(name, "u_level", "SEL", sel_l);
-        count_bit(name, "u_level", "DONE", done_l);
+        for (int i = 0; i < COPIES; i++)
+            if (live[i]) begin
+                count_bit(name, i, "EN", en[i]);
+                count_bit(name, i, "SEL", sel[i]);
+                count_bit(name, i, "DONE", done[i]);
+            end
+    endtask
+
+    // CLK's edges up to t, each sampled; windows counted at the falls
+    real next_edge = 62.5;
+
+    task automatic run_to(input real t);
+        while (next_edge < t) begin
+            #(next_edge - $realtime) CLK = ~CLK;
+            if (next_edge >= T_LATE) clk_late = CLK;
+            next_edge += T_PRF / 2;
+            if (CLK) begin
+                rises++;
+                sample($sformatf("clk_rise_%0d", rises));
+            end else begin
+                falls++;
+                for (int i = 0; i < COPIES; i++)
+                    if (en[i] === 1'b1) windows[i]++;
+                sample($sformatf("clk_fall_%0d", falls));
+            end
+        end
+        #(t - $realtime);
     endtask
 
     initial begin
+        int wrong, results;
+
         #1;
-        $display("power-on at %0.3f ns, u_edge: EN %b, SEL %b, DONE %b", $realtime, en_e, sel_e, done_e);
-        $display("power-on at %0.3f ns, u_level: EN %b, SEL %b, DONE %b", $realtime, en_l, sel_l, done_l);
+        for (int i = 0; i < COPIES; i++)
+            if (!live[i])
+                $display("power-on at %0.3f ns, %s: EN %b, SEL %b, DONE %b",
+                         $realtime, NAME[i], en[i], sel[i], done[i]);
+        sample("power_on");
 
-        #(5.0 - $realtime) PD = 1'b1;
-        sample("pd_high_inputs_unknown");                // 1
+        run_to(5.0);
+        pd[PD_EDGE]   = 1'b1;
+        live[PD_EDGE] = 1'b1;
+        sample("pd_edge_high");
 
-        #(20.0 - $realtime);
-        RST   = 1'b0;
-        RANGE = 1'b1;
-        CLK   = 1'b0;
-        sample("pd_high_inputs_known");                  // 2
-        fork
-            begin
-                #(62.5 - 20.0) CLK = 1'b1;
-                forever begin
-                    #(T_PRF / 2) CLK = 1'b0;
-                    #(T_PRF / 2) CLK = 1'b1;
-                end
-            end
-        join_none
+        run_to(10.0);
+        rst[PD_RST_SHORT] = 1'b1;
+        rst[PD_RST_LONG]  = 1'b1;
+        sample("rst_under_pd");
 
-        @(posedge CLK);
-        sample("pd_high_clk_edge");                      // 3
+        run_to(20.0);
+        CLK = 1'b0;
+        for (int i = PD_EDGE; i <= PD_LEVEL; i++) begin
+            rst[i] = 1'b0;
+            rng[i] = 1'b1;
+        end
+        sample("inputs_known");
 
-        #(100.0 - $realtime);
-        PD       = 1'b0;
-        PD_LEVEL = 1'b0;
-        sample("pd_fallen");                             // 4
-        @(posedge CLK);
-        sample("pd_low_no_rst_clk_edge");                // 5
+        run_to(30.0);
+        for (int i = PD_RST_SHORT; i <= RST_PD_LONG; i++)
+            pd[i] = 1'b0;
+        sample("pd_under_rst");
 
-        #(311.86 - $realtime) RST = 1'b1;
-        sample("rst_high");                              // 6
-        @(posedge CLK);
-        sample("rst_high_clk_edge");                     // 7
-        #(351.86 - $realtime) RST = 1'b0;
-        sample("rst_fallen");                            // 8
+        run_to(100.0);
+        pd[PD_EDGE]  = 1'b0;
+        pd[PD_LEVEL] = 1'b0;
+        sample("pd_fallen");
 
-        repeat (9) begin
-            @(posedge CLK);
-            sample($sformatf("clk_edge_%0d_after_rst", taken - 7));   // 9 .. 17
+        // 39.36 ns after a rising CLK edge, as bench/seq.sp
+        run_to(101.86);
+        for (int i = PD_RST_SHORT; i <= RST_PD_LONG; i++)
+            rst[i] = 1'b0;
+        sample("early_rst_fallen");
+
+        run_to(311.86);
+        rst[PD_EDGE]  = 1'b1;
+        rst[PD_LEVEL] = 1'b1;
+        sample("rst_high");
+
+        run_to(351.86);
+        rst[PD_EDGE]  = 1'b0;
+        rst[PD_LEVEL] = 1'b0;
+        sample("rst_fallen");
+
+        run_to(T_END + 1.0);
+
+        results = 0;
+        wrong   = 0;
+        for (int i = 0; i < COPIES; i++) begin
+            logic range;
+            range = (WINDOWS[i] == 8);
+            $display("result %s: windows %0d of %0d, DONE %b, SEL %b of %b",
+                     NAME[i], windows[i], WINDOWS[i], done[i], sel[i], range);
+            results++;
+            if (windows[i] != WINDOWS[i] || done[i] !== 1'b1 || sel[i] !== range)
+                wrong++;
         end
 
         $display("samples: %0d of %0d", taken, PLANNED);
+        $display("results: %0d of %0d", results, COPIES);
         if (taken != PLANNED) begin
             $display("short run: %0d of %0d samples taken, no figure", taken, PLANNED);
             $fatal(1, "reset bench did not take its samples");
         end
         $display("unknowns = %0d", unknowns);
+        $display("wrong results = %0d", wrong);
         $display("end of reset bench");
         $finish(0);
     end

@@ -37,9 +37,13 @@ meas/logic.py (tests/test_logic.py):
 | logic_tb_two_figures.log | the figure line twice: refused |
 | logic_tb_no_end.log | no end marker: refused |
 | logic_tb_miscount.log | a mismatch line with failures 0: refused |
-| logic_reset_pass.log | every sample taken, nothing unknown: unknowns 0 |
+| logic_reset_pass.log | every sample taken, nothing unknown, every copy right: unknowns 0, wrong results 0 |
 | logic_reset_unknown.log | one unknown bit: unknowns 1 |
-| logic_reset_short.log | 16 of 17 samples taken: refused |
+| logic_reset_wrong.log | a copy with no window and DONE unknown at the end: unknowns 1, wrong results 1 |
+| logic_reset_short.log | 31 of 32 samples taken: refused |
+| logic_reset_missing_result.log | 8 results said given, 7 result lines: refused |
+| logic_reset_twice.log | one copy's result line twice, another's missing: refused |
+| logic_reset_wrong_miscount.log | a wrong result line with wrong results 0: refused |
 
 Results of the model's block decks (model/blocks.py, tests/test_model.py): a log of the deck sw_c
 as ngspice leaves it, and garbled copies that blocks.figures must refuse with a BlockError:
