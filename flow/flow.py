@@ -18,8 +18,16 @@ Figures:
 A failed stage, a missing report, an unread number or an untimed endpoint exits non-zero before
 any figure is printed.
 
+The routed netlist must also equal the RTL in function, or the bench fails the same way. Yosys
+proves it by temporal induction on a miter of the RTL (Yosys's own reader, as the flow reads it)
+and the netlist (the cells' functions from the Liberty, clk2fflogic for the latches and
+asynchronous clears), both started from the all-zero state that PD leaves. The logic bench's two
+Icarus programs (meas/logic.py) then run on the netlist with the kit's functional cell models at
+zero delay, where they must give no failure and no unknown bit, power-on from a level included.
+
 Run with NUM_CORES=2 on 2026-12-21 (make flow, then signoff sim of the bench at tt): the make run
-took 86 to 108 s, the two timing sessions 4 s; violations 0, setup 3.97 ns (slow corner: PD at
+took 56 to 108 s, the two timing sessions 4 s, the proof about 6 s (induction closed at length
+29) and the two Icarus runs on the netlist 1 s; violations 0, setup 3.97 ns (slow corner: PD at
 the latch armed), hold 0.30 ns (fast corner: the count's flops).
 """
 import os
@@ -123,6 +131,42 @@ if { $::env(T_ANT) } {
   puts "cells: $cells"
 }
 puts "timing_done"
+"""
+
+
+# The routed netlist as Verilog, fill and tap cells included (they have no ports).
+NETLIST_TCL = r"""
+read_db $::env(T_ODB)
+write_verilog $::env(T_V)
+"""
+
+# RTL against the routed netlist. A miter compares the outputs at every step; clk2fflogic turns
+# the flops, their asynchronous clears and the latches into logic on one global step, so an input
+# may change at any step. -set-init-zero starts both from the state that PD leaves. Fill and tap
+# cells have no function and go; any other cell left without one fails. An induction that has not
+# closed by maxsteps fails the run.
+EQUIV_YS = r"""
+read_verilog -sv {rtl}
+proc
+opt_clean
+rename corr_seq gold
+design -stash gold
+read_liberty -ignore_miss_func {lib}
+read_verilog {netlist}
+hierarchy -top corr_seq
+flatten
+delete t:sky130_fd_sc_hd__fill_* t:sky130_fd_sc_hd__tapvpwrvgnd_*
+select -assert-none t:sky130_fd_sc_hd__*
+opt_clean
+rename corr_seq gate
+design -stash gate
+design -copy-from gold -as gold gold
+design -copy-from gate -as gate gate
+miter -equiv -flatten -make_outputs gold gate miter
+hierarchy -top miter
+clk2fflogic
+opt_clean
+sat -verify -tempinduct -prove trigger 0 -set-init-zero -seq 1 -maxsteps 40 miter
 """
 
 
@@ -245,11 +289,47 @@ def main():
             ant = int(one(r"^antenna_nets: (\d+)$", out, "check_antennas"))
             cells = int(one(r"^cells: (\d+)$", out, "cell count"))
 
+    # the routed netlist against the RTL: a proof, then the logic bench on the kit's cell models
+    netlist = os.path.join(work, "flow_route.v")
+    tcl = os.path.join(work, "flow_netlist.tcl")
+    with open(tcl, "w") as f:
+        f.write(NETLIST_TCL)
+    run(["openroad", "-no_splash", "-no_init", "-threads", "1", "-exit", tcl],
+        dict(env, T_ODB=odb, T_V=netlist), os.path.join(work, "flow_netlist.log"))
+    if not os.path.isfile(netlist):
+        fail(f"missing {netlist}")
+    ys = os.path.join(work, "flow_equiv.ys")
+    with open(ys, "w") as f:
+        f.write(EQUIV_YS.format(rtl=os.path.join(ROOT, "rtl", "corr_seq.sv"),
+                                lib=v["SLOW_LIB_FILES"], netlist=netlist))
+    out = run(["yosys", "-s", ys], env, os.path.join(work, "flow_equiv.log"))
+    one(r"^(Induction step proven: SUCCESS!)$", out, "equivalence proof")
+    depth = re.findall(r"^\*\* Trying induction with length (\d+) \*\*$", out, re.M)[-1]
+
+    cells_v = os.path.join(env["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    design = [os.path.join(cells_v, "primitives.v"), os.path.join(cells_v, "sky130_fd_sc_hd.v"), netlist]
+    gates = os.path.join(work, "gates")
+    os.makedirs(gates, exist_ok=True)
+    sys.path.insert(0, ROOT)
+    from meas import logic
+    try:
+        # the netlist has no timescale of its own and takes the cell models'
+        gate_failures, gate_unknowns, tb, rs = logic.run_both(
+            logic.Path(gates), design, ["-DFUNCTIONAL", "-DUNIT_DELAY=", "-Wno-timescale"])
+    except (logic.LogicError, OSError) as err:
+        fail(f"logic bench on the routed netlist: {err}")
+    if gate_failures or gate_unknowns:
+        fail(f"logic bench on the routed netlist: failures {gate_failures}, unknowns "
+             f"{gate_unknowns}; logs in {gates}")
+
     setup = min(r["setup"] for r in res.values())
     hold = min(r["hold"] for r in res.values())
     for c in corners:
         print(f"# {c}: setup {res[c]['setup']:.4f} ns, hold {res[c]['hold']:.4f} ns")
     print(f"# routing DRC {drc}, antenna nets {ant}")
+    print(f"# routed netlist equal to the RTL: induction closed at length {depth}; logic bench on "
+          f"it: {tb['cases'][0].group(1)} cases, {rs['samples'][0].group(1)} power-on samples, "
+          f"0 failures, 0 unknowns")
     print(f"violations = {drc + ant}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")

@@ -33,9 +33,10 @@ class LogicError(Exception):
     """A program of the bench did not run to a figure that can be trusted."""
 
 
+# each program's bench files, compiled after the design's sources
 PROGRAMS = {
-    "corr_seq_tb": RTL + [BENCH / "corr_seq_ref.sv", BENCH / "corr_seq_tb.sv"],
-    "corr_seq_reset_tb": RTL + [BENCH / "corr_seq_reset_tb.sv"],
+    "corr_seq_tb": [BENCH / "corr_seq_ref.sv", BENCH / "corr_seq_tb.sv"],
+    "corr_seq_reset_tb": [BENCH / "corr_seq_reset_tb.sv"],
 }
 
 T = r"(\d+\.\d{3}) ns"
@@ -132,14 +133,15 @@ def read_unknowns(text):
     return unknowns, wrong, found
 
 
-def build_and_run(out, top):
-    """Compile one program into out and run it; its log's text."""
+def build_and_run(out, top, design=RTL, flags=()):
+    """Compile one program around the design's sources into out and run it; its log's text."""
     vvp = out / f"{top}.vvp"
     vvp.unlink(missing_ok=True)
-    for src in PROGRAMS[top]:
+    sources = [Path(src) for src in design] + PROGRAMS[top]
+    for src in sources:
         if not src.is_file():
             raise LogicError(f"{top}: {src} is missing")
-    comp = subprocess.run(IVERILOG + ["-s", top, "-o", str(vvp)] + [str(s) for s in PROGRAMS[top]],
+    comp = subprocess.run(IVERILOG + list(flags) + ["-s", top, "-o", str(vvp)] + [str(s) for s in sources],
                           cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     said = (comp.stdout + comp.stderr).strip()
     (out / f"{top}.compile.log").write_text(said + "\n" if said else "")
@@ -156,6 +158,14 @@ def build_and_run(out, top):
     return text
 
 
+def run_both(out, design=RTL, flags=()):
+    """Both programs around the design: (failures, unknowns, the bench's and the power-on run's
+    lines). failures counts the power-on run's wrong results too."""
+    failures, tb = read_failures(build_and_run(out, "corr_seq_tb", design, flags))
+    unknowns, wrong, rs = read_unknowns(build_and_run(out, "corr_seq_reset_tb", design, flags))
+    return failures + wrong, unknowns, tb, rs
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", help="working folder (default: $SIGNOFF_DIR)")
@@ -167,8 +177,7 @@ def main(argv=None):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
-        failures, tb = read_failures(build_and_run(out, "corr_seq_tb"))
-        unknowns, wrong, rs = read_unknowns(build_and_run(out, "corr_seq_reset_tb"))
+        failures, unknowns, tb, rs = run_both(out)
     except (LogicError, OSError) as err:
         print(f"logic: {err}", file=sys.stderr)
         return 1
@@ -181,7 +190,7 @@ def main(argv=None):
         print(f"logic: {m.group(0)}", file=sys.stderr)
     for m in [m for m in rs["result"] if wrong_result(m)] + rs["unknown"][:20]:
         print(f"logic: {m.group(0)}", file=sys.stderr)
-    print(f"failures = {failures + wrong}")
+    print(f"failures = {failures}")
     print(f"unknowns = {unknowns}")
     return 0
 
