@@ -1,16 +1,11 @@
 // corr_seq_reset_tb: power-on test of the capture sequencer in Icarus.
 //
-// Eight copies of rtl/corr_seq.sv, each with its own PD, RST and RANGE. A
-// level given by a declaration's initial value is there from time zero with
-// no event, as from a host that holds PD or RST high through power-up, and
-// the copies started that way get a clock that stays low until after their
-// first RST: only the level can clear their state. From its first
-// clearing level on, every output bit of a copy must be known at every sample
-// (one after each input change and each CLK edge), and at the end each copy
-// must have passed its planned windows (EN high at a window's centre, CLK's
-// fall) with DONE high and SEL at its range.
+// A level given by a declaration's initial value is there from time zero with
+// no event, as from a host that holds PD or RST high through power-up. The
+// copies started that way get a clock that stays low until after their first
+// RST, so only the level can clear their state.
 //
-// Output lines, one of:
+// Output lines (read by meas/logic.py), one of:
 //   power-on at T ns, COPY: EN e, SEL s, DONE d      before any clearing level
 //   unknown at T ns, sample S, COPY, SIG: v
 //   result COPY: windows N of E, DONE d, SEL s of r
@@ -57,12 +52,13 @@ module corr_seq_reset_tb;
     logic done [COPIES];
 
     for (genvar i = 0; i < COPIES; i++) begin : g_copy
-        wire clk = (i > PD_LEVEL) ? clk_late : CLK;
+        wire clk = (i > PD_LEVEL) ? clk_late : CLK;   // late for the copies started at a level
         corr_seq u_seq (.CLK(clk), .RST(rst[i]), .RANGE(rng[i]), .PD(pd[i]),
                         .EN(en[i]), .SEL(sel[i]), .DONE(done[i]));
     end
 
-    bit live [COPIES] = '{0, 1, 1, 1, 1, 1, 1, 1};   // a clearing level has come
+    // from its first clearing level on, a copy's outputs must be known at every sample
+    bit live [COPIES] = '{0, 1, 1, 1, 1, 1, 1, 1};
     int windows [COPIES] = '{0, 0, 0, 0, 0, 0, 0, 0};
     int unknowns = 0;
     int taken    = 0;
@@ -92,7 +88,7 @@ module corr_seq_reset_tb;
             end
     endtask
 
-    // CLK's edges up to t, each sampled; windows counted at the falls
+    // CLK's edges up to t, each sampled; a window is EN high at its centre, CLK's fall
     real next_edge = 62.5;
 
     task automatic run_to(input real t);
@@ -142,8 +138,10 @@ module corr_seq_reset_tb;
         sample("inputs_known");
 
         run_to(30.0);
-        for (int i = PD_RST_SHORT; i <= RST_PD_LONG; i++)
-            pd[i] = 1'b0;
+        pd[PD_RST_SHORT] = 1'b0;
+        pd[PD_RST_LONG]  = 1'b0;
+        pd[RST_PD_SHORT] = 1'b0;
+        pd[RST_PD_LONG]  = 1'b0;
         sample("pd_under_rst");
 
         run_to(100.0);
@@ -151,7 +149,7 @@ module corr_seq_reset_tb;
         pd[PD_LEVEL] = 1'b0;
         sample("pd_fallen");
 
-        // 39.36 ns after a rising CLK edge, as bench/seq.sp
+        // 39.36 ns after CLK's rise as in bench/seq.sp, 85.64 ns before the late clock's first
         run_to(101.86);
         for (int i = PD_RST_SHORT; i <= RST_PD_LONG; i++)
             rst[i] = 1'b0;
