@@ -35,16 +35,16 @@ def passed(rec, c):
     return extract.windows_passed(rec, _vdd(), timing.rst_fall(c.k), plans.read_end(c))
 
 
-def checked(rec, plan):
-    """readouts(rec, plan), after checking that EN passed each capture's count of windows: a
-    sequencer that never armed (a d_cosim that did not load, say) leaves OUT at its pedestal,
-    whose differences are noise, not a figure."""
+def checked(rec, plan, extra_ns=0.0):
+    """readouts(rec, plan, extra_ns), after checking that EN passed each capture's count of
+    windows: a sequencer that never armed (a d_cosim that did not load, say) leaves OUT at its
+    pedestal, whose differences are noise, not a figure."""
     for c in plan:
         n = passed(rec, c)
         if n != timing.COUNTS[c.rng]:
             raise RecordError(f"capture {c.name}: EN passed {n} windows, not "
                               f"{timing.COUNTS[c.rng]}")
-    return readouts(rec, plan)
+    return readouts(rec, plan, extra_ns)
 
 
 def by_name(plan, name):

@@ -21,7 +21,10 @@ FAILURE_MARKS = ("Error", "error:", "Timestep too small", "aborted", "singular",
                  "already run", "mismatched XSPICE")
 
 
-def preamble(title, stimulus):
+FIXTURE = ROOT / "bench" / "fixture.sp"
+
+
+def preamble(title, stimulus, fixture=FIXTURE):
     """Title and include section of a top-level deck: signoff's header and cells, the
     stimulus, the fixture, corr_top and the sequencer's d_cosim model."""
     return "\n".join([
@@ -29,7 +32,7 @@ def preamble(title, stimulus):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {stimulus}",
-        f".include {ROOT}/bench/fixture.sp",
+        f".include {fixture}",
         f".include {ROOT}/spice/corr_top.spice",
         '.model corr_seq_vlog d_cosim simulation="ivlng" delay=200p sim_args=["./corr_seq.vvp"]',
     ]) + "\n"

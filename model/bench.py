@@ -4,19 +4,20 @@ At the corner signoff sets, it runs side by side (meas.runner, four ngspice runs
 thread each, signoff's header and netlist in every deck):
 - the block decks of model/decks.py: the multiplier through its terminations with its bias
   (V_Z0, G_Z and its curvature, Y_Z; the conversion gain into the window path at 4.09, 4.22,
-  4.35, 4.48 and 4.61 GHz and at template amplitudes of 100, 50 and 25 mV; the template-only
+  4.35, 4.48 and 4.61 GHz and at template amplitudes of 100, 50, 25 and 10 mV; the template-only
   term; A_m with Z held as multam takes it), the switches with the bank and the amp (g(t)
   through a window, R_S, R_on, the capacitances at B and Z, the pedestals and the close step's
   dependence on V_B, the range gate, the hold leakage), the amplifier (gain, offset, bandwidth),
   and .noise of the multiplier, the switches and the amplifier;
 - the whole circuit's short-range capture, in-phase then anti-phase in one transient (as
   bench/capture.sp takes them, through meas.stimulus and the sequencer in d_cosim), its own run:
-  no result is shared with another bench.
+  no result is shared with another bench;
+- the same in a wide window: 15 ns envelopes, the window as much wider than the capture's.
 It then fits the model's parameters from the block decks alone (model/blocks.py), predicts the
-in-phase minus anti-phase response of that same capture (the same pulse waveforms and window
+in-phase minus anti-phase response of those same captures (the same pulse waveforms and window
 timing, model/correlator.py) and prints
 
-    error_pct = 100 (R_model / R_transistors - 1)
+    error_pct = 100 (R_model / R_transistors - 1),   wide_error_pct likewise
 
 with the fitted parameters, R_model and R_transistors, and the noise estimate.  It exits
 non-zero, printing no figure, when a simulation fails or a figure can't be read.
@@ -39,6 +40,14 @@ from model import correlator as mc
 NS = 1e-9
 PLAN = [Capture("in", 0, "short", 1.0, 1.0), Capture("anti", 3, "short", -1.0, 1.0)]
 TRACES = ("out", "win", "en", "rst", "b", "z")
+
+# the wide-window check: a 15 ns envelope in a window as much wider than the capture's, with its
+# lead and tail, read as much later; WIN from its own copy of the fixture
+WIDE_BASE = 15.0                                      # ns
+WIDE_WIDTH = timing.WIDTH + WIDE_BASE - timing.BASE   # ns
+WIDE_LATE = WIDE_WIDTH - timing.WIDTH                 # ns
+WIDE_PLAN = [Capture("wide_in", 0, "short", 1.0, 1.0),
+             Capture("wide_anti", 3, "short", -1.0, 1.0)]
 
 CAPTURE_CONTROL = """*---------------------------------------------------------------- probes
 .save v(out) v(win) v(rst) v(xdut.en) v(xdut.b) v(xdut.z)
@@ -65,58 +74,91 @@ NOISE_NOTE = ("# noise_*: estimates from .noise (inputs quiet, the window's path
               " transient")
 
 
-def capture_deck(rundir, plan=PLAN, stem="capture"):
-    """The whole circuit's capture deck: signoff's header and cells, the plan's sources,
-    bench/fixture.sp, spice/corr_top.spice and the sequencer (meas.runner.preamble)."""
+def capture_deck(rundir, plan=PLAN, stem="capture", base=timing.BASE, late=0.0,
+                 fixture=runner.FIXTURE):
+    """The whole circuit's capture deck: signoff's header and cells, the plan's sources
+    (envelopes of base ns, readouts late ns later), the fixture, spice/corr_top.spice and the
+    sequencer (meas.runner.preamble)."""
     (Path(rundir) / f"{stem}.inc").write_text(
-        stimulus.deck_sources(plan, f"model bench: {', '.join(c.name for c in plan)}"))
-    return (runner.preamble(f"model bench: whole-circuit capture {stem}", f"{stem}.inc")
+        stimulus.deck_sources(plan, f"model bench: {', '.join(c.name for c in plan)}",
+                              base=base, late=late))
+    return (runner.preamble(f"model bench: whole-circuit capture {stem}", f"{stem}.inc",
+                            fixture)
             + CAPTURE_CONTROL.replace("capture.txt", f"{stem}.txt"))
+
+
+def wide_fixture(rundir):
+    """bench/fixture.sp with WIN WIDE_WIDTH wide (same opening, edges and period), written
+    into rundir; ValueError unless the fixture holds exactly one VWIN line."""
+    lines = runner.FIXTURE.read_text().splitlines()
+    at = [i for i, line in enumerate(lines) if line.startswith("VWIN ")]
+    if len(at) != 1:
+        raise ValueError(f"{runner.FIXTURE}: {len(at)} VWIN lines, not one")
+    edge = timing.EDGE
+    lines[at[0]:at[0] + 1] = [
+        f"* the model bench's wide-window check: WIN {WIDE_WIDTH:g} ns wide",
+        f"VWIN win_s 0 PULSE(0 {{vdd}} {timing.T_FIRST - edge / 2:g}n {edge:g}n {edge:g}n "
+        f"{WIDE_WIDTH - edge:g}n {timing.PRF:g}n)"]
+    path = Path(rundir) / "fixture_wide.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def make_decks(rundir):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    # the whole-circuit capture first: it is the longest run
-    return {"capture": capture_deck(rundir), **decks.block_decks(header, netlist)}
+    # the whole-circuit captures first: they are the longest runs
+    wide = capture_deck(rundir, WIDE_PLAN, "wide", WIDE_BASE, WIDE_LATE, wide_fixture(rundir))
+    return {"wide": wide, "capture": capture_deck(rundir), **decks.block_decks(header, netlist)}
 
 
-def transistor_readouts(rundir, plan=PLAN, stem="capture"):
-    """{capture: OUT - VREF at its readout} (V), after checking that EN passed each capture's
-    window (meas.post.checked)."""
+def transistor_readouts(rundir, plan=PLAN, stem="capture", late=0.0):
+    """{capture: OUT - VREF at its readout, late ns later} (V), after checking that EN passed
+    each capture's window (meas.post.checked)."""
     rec = read(Path(rundir) / f"{stem}.txt", TRACES)
     vref = float(os.environ["SIGNOFF_VREF"])
-    return {k: v - vref for k, v in post.checked(rec, plan).items()}
+    return {k: v - vref for k, v in post.checked(rec, plan, late).items()}
 
 
-def pin_waves(t, c, echo_gain=None):
+def pin_waves(t, c, echo_gain=None, base=timing.BASE):
     """Echo and template of capture c at the pins (stated amplitudes: half the sources' EMF,
     the waveform meas.stimulus writes), on the grid t (s)."""
     gain = c.echo if echo_gain is None else echo_gain
     out = []
     for amplitude in (timing.ECHO_PIN_V * gain, timing.TMPL_PIN_V * c.tmpl):
-        tv = np.array(stimulus.pulse(c.k, amplitude))
+        tv = np.array(stimulus.pulse(c.k, amplitude, base=base))
         out.append(np.interp(t, tv[:, 0] * NS, tv[:, 1], left=0.0, right=0.0))
     return out
 
 
-def capture_window(c):
-    return mc.Window(timing.window_open(c.k) * NS, timing.WIDTH * NS)
+def capture_window(c, width=timing.WIDTH):
+    return mc.Window(timing.window_open(c.k) * NS, width * NS)
 
 
-def model_readouts(p, plan=PLAN):
+def model_readouts(p, plan=PLAN, base=timing.BASE, width=timing.WIDTH, late=0.0):
     """{capture: OUT - VREF at its readout} (V) by the model, same waveforms and timing."""
     out = {}
     for c in plan:
-        w = capture_window(c)
+        w = capture_window(c, width)
         t = mc.grid(w)
-        echo, template = pin_waves(t, c)
-        t_read = timing.readout(c.k, c.rng)[0] * NS
+        echo, template = pin_waves(t, c, base=base)
+        t_read = (timing.readout(c.k, c.rng)[0] + late) * NS
         out[c.name], _ = mc.short_capture(p, t, echo, template, w, t_read)
     return out
 
 
-def figures(p, extra, r_model, r_tr, quiet_model):
-    """The bench's figures, in the order printed."""
+def wide_responses(rundir, p):
+    """(R_model, R_transistors) of the wide-window check (V)."""
+    tr = transistor_readouts(rundir, WIDE_PLAN, "wide", WIDE_LATE)
+    mo = model_readouts(p, WIDE_PLAN, WIDE_BASE, WIDE_WIDTH, WIDE_LATE)
+    r_tr = tr["wide_in"] - tr["wide_anti"]
+    if r_tr == 0:
+        raise RecordError("the transistors' wide-window response is zero")
+    return mo["wide_in"] - mo["wide_anti"], r_tr
+
+
+def figures(p, extra, r_model, r_tr, quiet_model, wide):
+    """The bench's figures, in the order printed; wide: (R_model, R_transistors) of the
+    wide-window check."""
     w = capture_window(PLAN[0])
     noise, parts, kt_c = mc.output_noise(p, w)
     k435 = complex(mc.conversion_gain(p, 4.35e9))
@@ -125,11 +167,16 @@ def figures(p, extra, r_model, r_tr, quiet_model):
         "error_pct": 100.0 * (r_model / r_tr - 1.0),
         "r_model_mv": 1e3 * r_model,
         "r_transistors_mv": 1e3 * r_tr,
+        "wide_error_pct": 100.0 * (wide[0] / wide[1] - 1.0),
+        "wide_r_model_mv": 1e3 * wide[0],
+        "wide_r_transistors_mv": 1e3 * wide[1],
+        "wide_window_ns": WIDE_WIDTH,
         "am_v": k435.real,
         "am_phase_deg": float(np.degrees(np.angle(k435))),
         "am_held_v": extra["am_held"],
         "am_fall_pct": 100.0 * (mc.am(p, 4.61e9) / mc.am(p, 4.09e9) - 1.0),
         "am_comp_pct": 100.0 * (abs(mc.compression(p, 0.05)) - 1.0),
+        "comp_resid_pct": 100.0 * extra["comp_resid"],
         "gz_ms": 1e3 * p.g_z,
         "gz2_ma_v2": 1e3 * p.g_z2,
         "vz0_mv": 1e3 * p.v_z0,
@@ -165,7 +212,7 @@ def evaluate(rundir, temp_c):
     mo = model_readouts(p)
     r_model = mo["in"] - mo["anti"]
     quiet = mc.short_capture(p, *_quiet(PLAN[0]))[0]
-    figs = figures(p, extra, r_model, r_tr, quiet)
+    figs = figures(p, extra, r_model, r_tr, quiet, wide_responses(rundir, p))
     bad = [k for k, v in figs.items() if not np.isfinite(v)]
     if bad:
         raise ValueError(f"figure(s) not finite: {', '.join(bad)}")

@@ -101,6 +101,7 @@ def multiplier(d, g_on, freqs=decks.FREQS, amps=decks.AMPS):
     resid = np.max(np.abs(k0 * (1 - c_comp * amps ** 2) - ks) / np.abs(ks))
     nz = _record(d / "mult_noise.txt", ("si",))
     return {"freqs": np.array(freqs, dtype=float), "k_gain": k_gain, "a2_ref": decks.A2_REF,
+            "a2_min": float(amps.min()), "a2_max": float(amps.max()),
             "c_comp": complex(c_comp), "comp_resid": float(resid), "am_held": am_held,
             "kappa_t": kappa_t, "g_z": g_z, "g_z2": g_z2, "c_zm": c_zm,
             "v_z0": dc["vz0_mv"] * 1e-3, "noise_f": nz["frequency"], "s_i": nz["si"],
@@ -126,6 +127,7 @@ def switches(d):
         raise BlockError("sw_noise.txt: fewer than three points from 1 MHz to 1 GHz")
     rn = figures(d / "sw_noise.log", ["reset_noise_v2"])
     return {"g_t": g_t[keep], "g_w": rec["g"][keep], "width_g": g["width_s"],
+            "width_max": decks.W_LONG,
             "r_s": g["rs_ohm"], "r_on": g["ron_ohm"],
             "c_zsw": cap["c_zsw_pf"] * 1e-12, "c_ch": c_ch, "c_b": cap["c_short_pf"] * 1e-12,
             "c_long": cap["c_long_pf"] * 1e-12, "g_range": cap["g_range_ms"] * 1e-3,

@@ -50,6 +50,14 @@ from scipy.signal import hilbert
 
 K_BOLTZMANN = 1.380649e-23
 
+# the model's range (docs/model.md); check_inputs, check_placement and width_range refuse a
+# prediction outside it
+ECHO_MAX = 0.100        # V at the pin: the linearity record's widest echo (model +3.8%)
+BAND_SHARE_MAX = 0.05   # of the echo-template product outside the fitted carriers
+BELOW_FIT_MAX = 0.01    # of the product drawn with the template below its lowest fitted amplitude
+EDGE_TOL = 1e-3         # g(t) within this of its middle value: the edge has settled
+ENVELOPE_FLOOR = 0.01   # of its peak: where a pulse's envelope begins and ends
+
 
 @dataclass
 class Params:
@@ -59,6 +67,8 @@ class Params:
     k_gain: np.ndarray           # complex conversion gain K(f) at the pins, /V, at a2_ref, Z
                                  # into the window path (model/decks.py mult_fNNNN)
     a2_ref: float                # V: the template's amplitude of k_gain
+    a2_min: float                # V: lowest and highest template amplitude of the fit of c
+    a2_max: float
     c_comp: complex              # /V^2: K(A) = K_0 (1 - c A^2), A the template's amplitude
     kappa_t: float               # A/V^2: template-only current over the template's mean square
     g_z: float                   # S: output conductance at Z
@@ -69,6 +79,7 @@ class Params:
     g_t: np.ndarray              # s: time from the window's 50 % opening, of g_w
     g_w: np.ndarray              # S: conductance of R_S + window gate through a window
     width_g: float               # s: width of the window in which g_w was taken
+    width_max: float             # s: widest window of the block decks
     r_s: float                   # ohm
     r_on: float                  # ohm
     c_zsw: float                 # F: the switch's Z side, window closed
@@ -119,13 +130,12 @@ class Params:
 # ---------------------------------------------------------------- multiplier
 
 def conversion_gain(p, f):
-    """K(f): the complex conversion gain at the pins, linear in f through the measured points
-    (least squares), held at its value 0.5 GHz beyond the measured band."""
+    """K(f): the complex conversion gain at the pins, the least-squares line through the
+    measured carriers, continued as a line beyond them (range_checks bounds that part)."""
     f = np.asarray(f, dtype=float)
-    fc = np.clip(f, p.freqs.min() - 0.5e9, p.freqs.max() + 0.5e9)
     x = p.freqs - p.freqs.mean()
     slope = np.sum(x * (p.k_gain - p.k_gain.mean())) / np.sum(x * x)
-    return p.k_gain.mean() + slope * (fc - p.freqs.mean())
+    return p.k_gain.mean() + slope * (f - p.freqs.mean())
 
 
 def am(p, f):
@@ -152,12 +162,71 @@ def compression(p, amplitude):
 def multiplier_current(p, dt, echo, template):
     """Norton current I_N(t) at Z (A) for the pin waveforms echo(t), template(t) (V, stated
     amplitudes) sampled every dt, at baseband: the filtered echo times the template, at the
-    template's instantaneous amplitude |t~(t)| (its envelope), plus the template-only term."""
+    template's instantaneous amplitude |t~(t)| (its envelope), plus the template-only term.
+    Raises ValueError outside the model's range (check_inputs)."""
+    check_inputs(p, dt, echo, template)
     e = hilbert(filtered_echo(p, dt, echo))
     t = hilbert(template)
     a = np.abs(t)
     return (0.5 * p.g_z * np.real(e * np.conj(t) * compression(p, a))
             + 0.5 * p.kappa_t * a ** 2)
+
+
+def check_inputs(p, dt, echo, template):
+    """Raise ValueError unless echo and template (V at the pins, every dt) lie in the model's
+    range: echo peak up to ECHO_MAX, template peak up to the highest fitted amplitude, at most
+    BAND_SHARE_MAX of the product |E(f)| |T(f)| outside the fitted carriers (where K(f) is
+    continued as a line) and at most BELOW_FIT_MAX of the product |e~| |t~| drawn with the
+    template below its lowest fitted amplitude (where Gamma is extrapolated)."""
+    echo = np.asarray(echo, dtype=float)
+    template = np.asarray(template, dtype=float)
+    e_pk = float(np.max(np.abs(echo))) if echo.size else 0.0
+    t_pk = float(np.max(np.abs(template))) if template.size else 0.0
+    if e_pk > ECHO_MAX * (1 + 1e-9):
+        raise ValueError(f"echo amplitude {e_pk * 1e3:.4g} mV is outside the model's range "
+                         f"0 to {ECHO_MAX * 1e3:.4g} mV")
+    if t_pk > p.a2_max * (1 + 1e-9):
+        raise ValueError(f"template amplitude {t_pk * 1e3:.4g} mV is outside the model's "
+                         f"range {p.a2_min * 1e3:.4g} to {p.a2_max * 1e3:.4g} mV")
+    if e_pk == 0.0 or t_pk == 0.0:
+        return
+    f = np.fft.rfftfreq(len(echo), dt)
+    w = np.abs(np.fft.rfft(echo)) * np.abs(np.fft.rfft(template))
+    out = (f < p.freqs.min()) | (f > p.freqs.max())
+    share = np.sum(w[out]) / np.sum(w)
+    if share > BAND_SHARE_MAX:
+        raise ValueError(f"carrier: {100 * share:.3g}% of the echo-template product lies "
+                         f"outside the fitted carriers {p.freqs.min() / 1e9:.4g} to "
+                         f"{p.freqs.max() / 1e9:.4g} GHz (range: at most "
+                         f"{100 * BAND_SHARE_MAX:g}%)")
+    a = np.abs(hilbert(template))
+    w = np.abs(hilbert(echo)) * a
+    share = np.sum(w[a < p.a2_min]) / np.sum(w)
+    if share > BELOW_FIT_MAX:
+        raise ValueError(f"template amplitude: {100 * share:.3g}% of the product is drawn below "
+                         f"the lowest fitted amplitude {p.a2_min * 1e3:.4g} mV (range: at most "
+                         f"{100 * BELOW_FIT_MAX:g}%)")
+
+
+def envelope_span(t, x):
+    """(first, last) time of t where the envelope of x exceeds ENVELOPE_FLOOR of its peak, or
+    None for a waveform of zeros."""
+    env = np.abs(hilbert(np.asarray(x, dtype=float)))
+    if not env.max() > 0.0:
+        return None
+    on = np.flatnonzero(env > ENVELOPE_FLOOR * env.max())
+    return float(t[on[0]]), float(t[on[-1]])
+
+
+def check_placement(t, echo, template, window):
+    """Raise ValueError unless the envelopes of echo and template on the grid t lie inside the
+    window (the placement the model was compared in)."""
+    for name, x in (("echo", echo), ("template", template)):
+        span = envelope_span(t, x)
+        if span and (span[0] < window.t_open or span[1] > window.t_close):
+            raise ValueError(f"placement: the {name}'s envelope runs from {span[0] * 1e9:.4g} "
+                             f"to {span[1] * 1e9:.4g} ns, outside the window "
+                             f"{window.t_open * 1e9:.4g} to {window.t_close * 1e9:.4g} ns")
 
 
 def feedthrough_pct(p, f, a1=0.025, a2=0.100):
@@ -187,11 +256,38 @@ def section4_response(a_m, tau, a1=0.025, a2=0.100, base=4.28e-9, tail=0.3e-9, g
 
 
 def window_conductance(p, t_from_open, width):
-    """g(t) of a window of the given width: the measured opening edge, the on value and the
-    measured closing edge (from a window of width p.width_g), the closed value outside."""
+    """g(t) of a window of any width in the range (width_range): the measured opening edge up
+    to the measured window's middle, the conductance there held, the measured closing edge
+    from as long before the close; a narrower window cuts the held middle out."""
+    lo, hi = width_range(p)
+    if not lo <= width <= hi:
+        raise ValueError(f"window width {width * 1e9:.3g} ns is outside the model's range "
+                         f"{lo * 1e9:.3g} to {hi * 1e9:.3g} ns")
     t = np.asarray(t_from_open, dtype=float)
-    shifted = np.where(t < 0.5 * width, t, t - width + p.width_g)
-    return np.interp(shifted, p.g_t, p.g_w, left=p.g_w[0], right=p.g_w[-1])
+    half = 0.5 * min(width, p.width_g)
+    g_mid = np.interp(0.5 * p.width_g, p.g_t, p.g_w)
+    rising = np.interp(t, p.g_t, p.g_w, left=p.g_w[0], right=p.g_w[-1])
+    falling = np.interp(t - width + p.width_g, p.g_t, p.g_w, left=p.g_w[0], right=p.g_w[-1])
+    return np.where(t < half, rising, np.where(t >= width - half, falling, g_mid))
+
+
+def edge_spans(p, tol=EDGE_TOL):
+    """(opening, closing) edge of the measured g(t), s: from the opening to where g settles
+    within tol of its middle value, and from where it leaves it to the close."""
+    half = 0.5 * p.width_g
+    g_mid = np.interp(half, p.g_t, p.g_w)
+    off = np.abs(p.g_w - g_mid) > tol * abs(g_mid)
+    rise = (p.g_t >= 0.0) & (p.g_t <= half) & off
+    fall = (p.g_t > half) & (p.g_t <= p.width_g) & off
+    t_rise = p.g_t[rise].max() if rise.any() else 0.0
+    t_fall = p.g_t[fall].min() if fall.any() else p.width_g
+    return float(t_rise), float(p.width_g - t_fall)
+
+
+def width_range(p):
+    """(narrowest, widest) window of the model, s: the narrowest holds both measured edges
+    whole and mid-edge cuts none; the widest is that of the block decks."""
+    return 2.0 * max(edge_spans(p)), max(p.width_max, p.width_g)
 
 
 @dataclass
@@ -434,6 +530,7 @@ def short_capture(p, t, echo, template, window, t_read, read_span=5.0e-9, nonlin
     (pin waveforms, V), the window, the readout's start t_read (s, absolute).  B starts at the
     RST fall's pedestal, integrates through the window, holds (droop) until the readout."""
     dt = t[1] - t[0]
+    check_placement(t, echo, template, window)
     i_n = multiplier_current(p, dt, echo, template)
     v_b, _, traj = capture(p, t, i_n, [window], p.rst_step, nonlinear=nonlinear)
     v_b = droop(p, v_b, t_read - window.t_close)
@@ -454,8 +551,11 @@ def long_capture(p, segments, windows, t_read, read_span=5.0e-9, nonlinear=True)
     B7 through the range gate).  segments: one (t, echo, template) a window, each on a uniform
     grid around its window (grid(window)); the grids are joined, and the equations integrate
     inside the windows only."""
+    if len(segments) != len(windows):
+        raise ValueError(f"{len(segments)} segments for {len(windows)} windows")
     ts, currents = [], []
-    for t, echo, template in segments:
+    for (t, echo, template), w in zip(segments, windows):
+        check_placement(t, echo, template, w)
         ts.append(t)
         currents.append(multiplier_current(p, t[1] - t[0], echo, template))
     t = np.concatenate(ts)

@@ -20,7 +20,7 @@ are wrdata records (meas/records.py reads them). The decks:
                 is there because the template modulates Z's output conductance at twice the
                 carrier: with Z's ripple at that frequency (set by what loads Z in a capture)
                 the baseband current is 6% larger at tt than with Z held by an ideal source
-  mult_f4350_aAA  likewise at 4.35 GHz with the template at AA mV (its compression)
+  mult_f4350_aAA  likewise at 4.35 GHz with the template at 50, 25 and 10 mV (its compression)
   mult_noise    .noise of the multiplier: the short-circuit noise current at Z (input-referred to
                 an AC current source at Z, Z open at DC), inputs terminated by their 50 ohm sources
   sw_g          the window switch's conductance g(t) through a capture's window, Z and B held by
@@ -566,11 +566,12 @@ def amp(header, netlist):
 
 
 # carrier frequencies of the gain's sweep (architecture: 4.09 to 4.61 GHz), at the stated
-# template amplitude; and the template amplitudes of the compression runs at 4.35 GHz
+# template amplitude; and the template amplitudes of the compression runs at 4.35 GHz, down to
+# 10 mV so that a triangle's flanks below the fit carry 0.1% of its product
 FREQS = (4.09e9, 4.22e9, 4.35e9, 4.48e9, 4.61e9)
 F_REF = 4.35e9
 A2_REF = 0.100
-AMPS = (0.050, 0.025)
+AMPS = (0.050, 0.025, 0.010)
 
 
 def block_decks(header, netlist, freqs=FREQS, amps=AMPS):

@@ -10,7 +10,8 @@ import pytest
 from scipy.linalg import expm
 from scipy.stats import norm
 
-from model import blocks, decks, detection
+from meas import runner, stimulus, timing
+from model import bench, blocks, decks, detection
 from model import correlator as mc
 
 CASES = Path(__file__).parent / "cases"
@@ -25,8 +26,9 @@ def simple_params(**kw):
     g_w = np.array([1e-12, 1e-12, g_on, g_on, 1e-12, 1e-12])
     f = np.logspace(3, np.log10(2e10), 50)
     base = dict(freqs=np.array([4.09e9, 4.35e9, 4.61e9]), k_gain=np.array([7.0, 7.0, 7.0]) + 0j,
-                a2_ref=0.1, c_comp=0j, kappa_t=0.0, g_z=1 / 175.0, g_z2=0.0, c_zm=0.2e-12,
-                v_z0=0.0, g_t=g_t, g_w=g_w, width_g=W, r_s=530.0, r_on=30.0, c_zsw=0.0,
+                a2_ref=0.1, a2_min=0.01, a2_max=0.1, c_comp=0j, kappa_t=0.0, g_z=1 / 175.0,
+                g_z2=0.0, c_zm=0.2e-12, v_z0=0.0, g_t=g_t, g_w=g_w, width_g=W, width_max=40e-9,
+                r_s=530.0, r_on=30.0, c_zsw=0.0,
                 c_ch=0.0, c_b=5e-12, c_long=40e-12, g_range=0.03, k_close=0.0, rst_step=0.0,
                 open_step=0.0, close_step=0.0, q_open=0.0, i_leak=0.0, g_leak=0.0, gain=4.0,
                 offset=0.0, f3db=1e12, noise_f=f, s_i=np.full_like(f, 1e-22), s_v=1e-17,
@@ -151,11 +153,12 @@ def test_compression_is_one_at_the_reference_amplitude():
     assert abs(mc.compression(p, 0.05)) > 1.0
 
 
-def test_conversion_gain_is_linear_in_band_and_held_beyond():
+def test_conversion_gain_is_linear_in_band_and_continued_as_a_line():
     p = simple_params(k_gain=np.array([7.4, 7.2, 7.0]) + 0j)
     assert mc.am(p, 4.35e9) == pytest.approx(7.2)
     assert mc.am(p, 4.48e9) == pytest.approx(7.1)
-    assert mc.am(p, 9e9) == pytest.approx(mc.am(p, 5.11e9))
+    assert mc.am(p, 3.83e9) == pytest.approx(7.6)
+    assert mc.am(p, 4.87e9) == pytest.approx(6.8)
 
 
 def test_template_only_term_sets_feedthrough():
@@ -163,6 +166,166 @@ def test_template_only_term_sets_feedthrough():
     p = simple_params(kappa_t=kappa)
     sig = p.g_z * 7.0 * 0.025 * 0.1
     assert mc.feedthrough_pct(p, 4.35e9) == pytest.approx(100 * kappa * 0.01 / (sig + kappa * 0.01))
+
+
+# ---------------------------------------------------------------- the window's g(t)
+
+def measured_params(**kw):
+    """simple_params with a g(t) record like sw_g's: off, an opening edge that overshoots and
+    settles by 0.8 ns, the on value, a closing edge that starts at the close (5 ps steps)."""
+    g_on = 1.0 / 560.0
+    t = np.arange(-3e-9, W + 3e-9, 5e-12)
+    rise = 1.0 / (1.0 + np.exp(-(t - 0.3e-9) / 20e-12))
+    bump = 0.07 * np.exp(-((t - 0.4e-9) / 0.12e-9) ** 2)
+    fall = 1.0 / (1.0 + np.exp((t - W - 0.2e-9) / 20e-12))
+    g = g_on * (rise + bump) * fall + 1e-12
+    return simple_params(g_t=t, g_w=g, **kw)
+
+
+def test_measured_window_gives_the_record_itself():
+    p = measured_params()
+    t = np.arange(-1e-9, W + 1e-9, 1e-12)
+    assert np.array_equal(mc.window_conductance(p, t, W), np.interp(t, p.g_t, p.g_w))
+
+
+def test_wide_window_holds_the_middle_value_between_the_measured_edges():
+    p = measured_params()
+    wide = 16.3e-9
+    t = np.arange(-1e-9, wide + 1e-9, 1e-12)
+    g = mc.window_conductance(p, t, wide)
+    g_mid = np.interp(W / 2, p.g_t, p.g_w)
+    middle = (t >= W / 2) & (t < wide - W / 2)
+    assert np.all(g[middle] == g_mid)
+    assert g_mid == pytest.approx(1.0 / 560.0, rel=1e-6)
+    early = t < W / 2
+    assert np.array_equal(g[early], np.interp(t[early], p.g_t, p.g_w))
+    late = t >= wide - W / 2
+    assert np.array_equal(g[late], np.interp(t[late] - wide + W, p.g_t, p.g_w))
+
+
+def test_narrow_window_cuts_the_middle_out():
+    p = measured_params()
+    narrow = 3e-9
+    t = np.arange(-1e-9, narrow + 1e-9, 1e-12)
+    g = mc.window_conductance(p, t, narrow)
+    shifted = np.where(t < narrow / 2, t, t - narrow + W)
+    assert np.array_equal(g, np.interp(shifted, p.g_t, p.g_w))
+
+
+def test_width_range_from_the_measured_edges_and_the_decks():
+    p = measured_params()
+    rise, fall = mc.edge_spans(p)
+    assert 0.5e-9 < rise < 0.9e-9 and fall < 0.1e-9
+    lo, hi = mc.width_range(p)
+    assert lo == pytest.approx(2 * rise) and hi == 40e-9
+    for width in (0.9 * lo, 41e-9):
+        with pytest.raises(ValueError, match="window width"):
+            mc.window_conductance(p, [0.0], width)
+
+
+def test_wide_window_built_from_the_measured_one_settles_to_the_dc_answer():
+    """A 40 ns window made of a 5.58 ns record conducts throughout: B settles to I_N R_Z."""
+    p = simple_params(c_zm=0.05e-12)
+    w = mc.Window(10e-9, 40e-9)
+    t = mc.grid(w, dt=5e-12)
+    _, before, _ = mc.capture(p, t, np.full_like(t, 10e-6), [w], 0.0, nonlinear=False)
+    assert before[0] == pytest.approx(10e-6 * 175.0, rel=1e-3)
+
+
+# ---------------------------------------------------------------- the model's range
+
+DT = 2.5e-12
+
+
+def pulses(base=4.28e-9, f=4.35e9, a1=0.025, a2=0.100, start=10e-9):
+    t = np.arange(0.0, start + base + 10e-9, DT)
+    return t, mc.pulse(t, start, base, f, a1), mc.pulse(t, start, base, f, a2)
+
+
+@pytest.mark.parametrize("base", [4.28e-9, 15e-9])
+def test_the_benches_pulses_are_in_range(base):
+    p = simple_params()
+    t, echo, tmpl = pulses(base)
+    mc.check_inputs(p, DT, echo, tmpl)
+    mc.check_placement(t, echo, tmpl, mc.Window(10e-9 - 1e-9, base + 1.3e-9))
+
+
+@pytest.mark.parametrize("kw, match", [
+    ({"a1": 0.101}, "echo amplitude"),
+    ({"a2": 0.102}, "template amplitude"),
+    ({"a2": 0.015}, "lowest fitted amplitude"),
+    ({"f": 3.6e9}, "carrier"),
+    ({"base": 2e-9}, "carrier"),
+])
+def test_inputs_outside_the_range_are_refused(kw, match):
+    p = simple_params()
+    t, echo, tmpl = pulses(**kw)
+    with pytest.raises(ValueError, match=match):
+        mc.multiplier_current(p, DT, echo, tmpl)
+
+
+def test_quiet_inputs_need_no_spectrum():
+    p = simple_params()
+    z = np.zeros(4000)
+    assert np.all(mc.multiplier_current(p, DT, z, z) == 0.0)
+
+
+def test_pulse_outside_its_window_is_refused():
+    p = simple_params()
+    t, echo, tmpl = pulses()
+    w = mc.Window(11e-9, W)
+    with pytest.raises(ValueError, match="placement: the echo"):
+        mc.short_capture(p, t, echo, tmpl, w, 100e-9)
+    with pytest.raises(ValueError, match="placement: the template"):
+        mc.short_capture(p, t, np.zeros_like(t), tmpl, w, 100e-9)
+
+
+def test_long_capture_needs_a_segment_a_window():
+    p = simple_params()
+    w = mc.Window(10e-9, W)
+    t = mc.grid(w)
+    with pytest.raises(ValueError, match="segments"):
+        mc.long_capture(p, [(t, np.zeros_like(t), np.zeros_like(t))], [w, w], 200e-9)
+
+
+# ---------------------------------------------------------------- the wide-window check
+
+def test_wide_window_takes_the_captures_lead_and_tail():
+    assert bench.WIDE_WIDTH == pytest.approx(timing.WIDTH + bench.WIDE_BASE - timing.BASE)
+    tv = np.array(stimulus.pulse(0, 0.05, base=bench.WIDE_BASE))
+    assert tv[0, 0] == pytest.approx(timing.window_open(0) + timing.LEAD)
+    assert tv[-1, 0] + timing.TAIL == pytest.approx(timing.window_open(0) + bench.WIDE_WIDTH)
+    assert np.max(np.abs(tv[:, 1])) == pytest.approx(0.05)
+
+
+def test_wide_sources_end_later_by_the_late_readout():
+    plain = stimulus.deck_sources(bench.WIDE_PLAN, "x")
+    wide = stimulus.deck_sources(bench.WIDE_PLAN, "x", base=bench.WIDE_BASE,
+                                 late=bench.WIDE_LATE)
+    stop = [float(text.split("tstop = ")[1].split()[0]) for text in (plain, wide)]
+    assert stop[1] - stop[0] == pytest.approx(bench.WIDE_LATE * 1e-9)
+    assert wide.count("\n") > 3 * plain.count("\n")
+
+
+def test_wide_fixture_replaces_win_alone(tmp_path):
+    path = bench.wide_fixture(tmp_path)
+    new = path.read_text().splitlines()
+    old = runner.FIXTURE.read_text().splitlines()
+    vwin = [line for line in new if line.startswith("VWIN ")]
+    assert vwin == [f"VWIN win_s 0 PULSE(0 {{vdd}} {timing.T_FIRST - timing.EDGE / 2:g}n "
+                    f"{timing.EDGE:g}n {timing.EDGE:g}n {bench.WIDE_WIDTH - timing.EDGE:g}n "
+                    f"{timing.PRF:g}n)"]
+    assert [x for x in new if not x.startswith(("VWIN ", "* the model bench"))] == \
+        [x for x in old if not x.startswith("VWIN ")]
+
+
+@pytest.mark.parametrize("text", ["* no window\n", "VWIN a 0 0\nVWIN b 0 0\n"])
+def test_wide_fixture_needs_one_win_source(tmp_path, monkeypatch, text):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text(text)
+    monkeypatch.setattr(runner, "FIXTURE", fixture)
+    with pytest.raises(ValueError, match="VWIN"):
+        bench.wide_fixture(tmp_path)
 
 
 # ---------------------------------------------------------------- detection
