@@ -13,7 +13,7 @@ template amplitude a2_ref, applied to the echo's spectrum (A_m(f) = Re K(f); Im 
 phase against the template; its fall with the carrier fitted linear in f through 4.09 to 4.61
 GHz); Gamma(A) = (1 - c A^2) / (1 - c a2_ref^2) the gain's compression with the template's
 envelope A (the triode cores leave their square law as the template swings), fitted to sine
-runs at three template amplitudes; kappa_T the template-only term (feedthrough).  K and kappa_T
+runs at four template amplitudes; kappa_T the template-only term (feedthrough).  K and kappa_T
 are taken with Z into a window path whose far end is held (Z loaded at twice the carrier as in
 a capture: the template modulates Z's output conductance at that frequency, and Z's ripple
 there adds to the baseband current) and referred to the Norton current by
@@ -131,7 +131,7 @@ class Params:
 
 def conversion_gain(p, f):
     """K(f): the complex conversion gain at the pins, the least-squares line through the
-    measured carriers, continued as a line beyond them (range_checks bounds that part)."""
+    measured carriers, continued as a line beyond them (check_inputs bounds that part)."""
     f = np.asarray(f, dtype=float)
     x = p.freqs - p.freqs.mean()
     slope = np.sum(x * (p.k_gain - p.k_gain.mean())) / np.sum(x * x)

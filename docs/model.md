@@ -3,7 +3,8 @@
 model/ is a Python model (numpy, scipy) of the correlator, one function a stage of architecture
 section 4, with its parameters fitted at each corner from block simulations alone, and the
 command bench `model` that compares it with the whole circuit on the in-phase minus anti-phase
-response (locked row model_agreement, within +/-10%).
+response (locked row model_agreement, within +/-10%) and, in a window 16.3 ns wide, on a second
+whole-circuit capture (row model_wide_window, within +/-10%).
 
 | File | What it is |
 |---|---|
@@ -13,7 +14,7 @@ response (locked row model_agreement, within +/-10%).
 | model/bench.py | the command bench `model` (`python3 -m model.bench`) |
 | model/detection.py | m-sequences, the accumulation of code-modulated trains, Pd at a false-alarm rate |
 | model/records.py | the records too long for CI (make model-records), writing docs/model_records.md and docs/plot_*.png |
-| tests/test_model.py | known answers of the equations; garbled and missing block results that must raise |
+| tests/test_model.py | known answers of the equations and of g(t) at any width; inputs outside the range, garbled and missing block results that must raise |
 
 ## The equations
 
@@ -22,15 +23,21 @@ Voltages are deviations from VREF. The multiplier delivers at baseband the Norto
     I_N(t) = 1/2 G_Z Re[ (K * e~)(t) conj(t~(t)) Gamma(|t~(t)|) ] + 1/2 kappa_T |t~(t)|^2
 
 e~, t~: analytic signals of the echo and template at the pins (half the 50 ohm sources' EMF, as
-the specification states them); K(f): the complex conversion gain from continuous sines, linear
-in f through 4.09 to 4.61 GHz, applied to the echo's spectrum (A_m = Re K); Gamma(A) = (1 - c A^2)
-/ (1 - c a_ref^2): the gain's compression with the template's envelope A; kappa_T: the
-template-only term. Z loads it with G_Z, its curvature G_2 and C_Z. During a window the window
+the specification states them); K(f): the complex conversion gain from continuous sines, the
+least-squares line through the carriers 4.09 to 4.61 GHz, continued as a line beyond them, applied
+to the echo's spectrum (A_m = Re K); Gamma(A) = (1 - c A^2) / (1 - c a_ref^2): the gain's
+compression with the template's envelope A, fitted from 10 to 100 mV; kappa_T: the template-only
+term. Z loads it with G_Z, its curvature G_2 and C_Z. During a window the window
 path (R_S and the window gate, conductance g(t) with its measured edges) joins Z to B:
 
     C_Z dV_Z/dt = I_N - G_Z v - G_2 v^2 - g(t) (V_Z - V_B),      v = V_Z - V_Z0
     C_B dV_B/dt = g(t) (V_Z - V_B) - g_R (V_B - V_B7) - (I_L0 + g_L V_B)
     C_B7 dV_B7/dt = g_R (V_B - V_B7)                              (long range)
+
+The window's g(t) is built from sw_g's record, taken in a window as wide as the capture's: the
+opening edge up to that window's middle, the conductance there held for as long as the window
+needs, and the closing edge, moved to the window's close. For the capture's own window this is
+the record itself; a narrower window has the held middle cut out.
 
 As the window opens the channel takes q_open from B; as it closes, B steps by the quiet copy's
 close step plus k_close (V_B - V_B,quiet); B then holds with the leakage I_L0 + g_L V_B; the
@@ -47,14 +54,32 @@ same nets of the block that owns them:
 |---|---|---|
 | V_Z0, G_Z, G_2, C_Z (multiplier) | mult_dc | .op with Z open; I_Z at V_Z0 + (-20, -1, 0, 1, 20) mV; Im Y_Z / omega from 100 MHz to 1.2 GHz |
 | K(f), kappa_T | mult_f4090 ... mult_f4610 | four copies, echo at 0, 180, -90, +90 degrees; mean current into the hold over 8 periods; Z into a window path held at its far end |
-| c (compression) | mult_f4350, mult_f4350_a50, _a25 | K at 100, 50, 25 mV of template, least squares |
+| c (compression) | mult_f4350, mult_f4350_a50, _a25, _a10 | K at 100, 50, 25, 10 mV of template, least squares |
 | A_m with Z held (printed only) | mult_f4350 | two more copies, Z itself held (multam's definition) |
-| g(t), R_S, R_on | sw_g | Z and B held 10 mV apart in two copies, WIN from 50 ohm with 200 ps edges; the difference of the currents |
+| g(t), R_S, R_on | sw_g | Z and B held 10 mV apart in two copies, WIN from 50 ohm with 200 ps edges; the difference of the currents; other widths from its edges and its middle value |
 | C_B, C_long, Z side, channel | sw_c | ramps of 1e6 V/s at B (range off, on) and at Z (window closed, open) |
 | g_R, I_L0, g_L | sw_c | .op: range gate on, B at VREF +/- 10 mV; window closed, B at VREF +/- 10 mV |
 | pedestals, q_open, k_close | sw_p | a quiet capture (Z at VREF behind 175 ohm): steps at RST's fall, the opening, the close; a 40 ns window with Z at VREF +/- 10 mV: the close step against V_B |
 | G, offset, f_3dB | amp | corr_amp at a gain of 4 with 2 pF |
 | S_I, S_V, reset's sample, S_O | mult_noise, sw_noise, amp | .noise (Sparse 1.3: KLU breaks .noise) |
+
+## The model's range
+
+A prediction outside this range raises ValueError naming the quantity and its range
+(model/correlator.py: check_inputs, check_placement, width_range); the bench then prints no
+figure. The shares are corner-free: they depend on the waveforms and the fitted carriers and
+amplitudes alone.
+
+| Quantity | Range | Why |
+|---|---|---|
+| Carrier and envelope length | at most 5% of the echo-template product, \|E(f)\| \|T(f)\| summed over frequency, outside the fitted carriers 4.09 to 4.61 GHz | K(f) is measured there only and continued as a line beyond. A triangle at 4.35 GHz: 2.9% at 4.28 ns (the capture), 0.04% at 15 ns; shorter than about 4 ns is refused |
+| Echo amplitude | peak up to 100 mV at the pin | the model is linear in the echo; the linearity record reads +1.4% at 50 mV and +3.8% at 100 mV |
+| Template amplitude | peak up to 100 mV; at most 1% of the product \|e~\| \|t~\| drawn where the template's envelope is below 10 mV | Gamma is fitted at 100, 50, 25 and 10 mV (largest residual 0.24% at tt). Every triangle's flanks pass below 10 mV: at 100 mV peak they carry 0.1% of its product, where Gamma is the fit's quadratic, even in A |
+| Window width | from twice the opening edge of the measured g(t) (to within 0.1% of its middle value; 1.47 ns at tt) to 40 ns | a narrower window would cut into the edge; 40 ns is the widest window of the block decks (sw_p, whose close gives k_close) |
+| Placement | the envelopes of echo and template (above 1% of their peak) inside the window; the window anywhere on the grid that covers it from 1 ns before it opens to 0.5 ns after it closes | the pedestals and the close's dependence on V_B were measured with Z settled at the close |
+
+The envelope's upper length follows from the window's: the widest window less the capture's lead
+and tail.
 
 ## How the model came to agree (hand runs at tt)
 
@@ -128,6 +153,37 @@ on (sw_noise), the reset's sample at B with RST high (sw_noise; beside it kT/C_B
 output noise with its input on 4.95 pF (amp), through the capture's own windowed transfer (the
 adjoint of the equations), from 1 kHz. The bench prints this note with its figures.
 
+## The wide-window check
+
+The bench runs a second whole-circuit capture with 15 ns triangle envelopes in a window as much
+wider than the capture's (16.3 ns with today's timing: the capture's opening, lead and tail from
+meas/timing.py), in-phase then anti-phase, read as much later. WIN comes from a copy of
+bench/fixture.sp with only its width changed. The bench prints wide_error_pct = 100 (R_model /
+R_transistors - 1); the row model_wide_window holds it within +/-10% at every corner.
+
+`signoff sim signoff/correlator.toml model --corner tt -j 2`, on two cores (taskset), at commit
+513c976; the same command at commit b5aa423 for the figures before:
+
+| Figure at tt | b5aa423 | 513c976 |
+|---|---|---|
+| error_pct | +0.789 | +0.726 |
+| wide_error_pct | (no such capture) | -3.42 |
+| wide_r_model_mv, wide_r_transistors_mv | | 14.987, 15.517 |
+| am_comp_pct | +5.38 | +5.29 |
+| comp_resid_pct: largest residual of the fit of c | 0.07 | 0.24 |
+| wall time of the bench on two cores | 62 s | 90 to 106 s |
+
+On the same wide records the old g(t), which mapped time onto the measured window, reads
+7.765 mV (-50%): the middle of a window wider than about 10.8 ns was closed. The new g(t) leaves
+error_pct at +0.789433 on the records of the b5aa423 run (for the capture's window it is the
+record itself); K continued as a line instead of held 0.5 GHz beyond the carriers moves it to
++0.779, and the 10 mV point of the compression fit to +0.726. ss_cold and ff_hot were not run
+with these changes.
+
+In the wide capture the model's B (in-phase minus anti-phase, halved) is 1.6% above the
+transistors' at the window's middle and 3.3% below just before the close: the model's B follows
+the envelope's fall a little sooner, which a short window hides. Its cause is not settled.
+
 ## Records (make model-records)
 
 `make model-records` runs the bench at tt and then model/records.py on its run folder:
@@ -136,7 +192,9 @@ detection curves (codes 127 and 1023) and the noise spectra. model/records.py wr
 results, each with its command, commit and date, into docs/model_records.md (generated) and the
 plots docs/plot_linearity.png, docs/plot_detection.png and docs/plot_noise.png. The run of
 commit 5a51e9a on 2026-12-21 took 133 s (the bench at tt, then linearity 44 s, detection 17 s,
-noise 3 s). In short (the tables are in docs/model_records.md):
+noise 3 s). They were not rerun after the range checks and the 10 mV compression point, which
+move the model's response to the stated echo at tt from 15.268 to 15.258 mV. In short (the tables
+are in docs/model_records.md):
 
 - Linearity at tt: the model is within +0.3% to +1.4% of the transistors from 12.5 to 200 mVpp of
   echo, +2.4% at 300 and +3.8% at 400 mVpp; the ratio of the responses to 100 and 50 mVpp reads
@@ -168,6 +226,7 @@ readouts (model/detection.py says how); no random draw.
 
 ## What the model leaves out
 
+- K(f) beyond the fitted carriers: the line continued, on at most 5% of the product (the range).
 - The product at twice the carrier (the model is at baseband), but for its effect on the
   baseband current, which enters through K taken with Z loaded as in a capture.
 - How K(f) divides between the echo's and the template's paths: sine runs give only their
