@@ -57,6 +57,7 @@ BAND_SHARE_MAX = 0.05   # of the echo-template product outside the fitted carrie
 BELOW_FIT_MAX = 0.01    # of the product drawn with the template below its lowest fitted amplitude
 EDGE_TOL = 1e-3         # g(t) within this of its middle value: the edge has settled
 ENVELOPE_FLOOR = 0.01   # of its peak: where a pulse's envelope begins and ends
+RUN_ON_MAX = 1.5e-9     # s: how long an envelope may run on past the close
 
 
 @dataclass
@@ -219,14 +220,16 @@ def envelope_span(t, x):
 
 
 def check_placement(t, echo, template, window):
-    """Raise ValueError unless the envelopes of echo and template on the grid t lie inside the
-    window (the placement the model was compared in)."""
+    """Raise ValueError unless the envelopes of echo and template on the grid t start inside the
+    window and end at most RUN_ON_MAX after its close (the placements the model was compared
+    in: the capture's window closes 1.3 ns before its envelopes end)."""
     for name, x in (("echo", echo), ("template", template)):
         span = envelope_span(t, x)
-        if span and (span[0] < window.t_open or span[1] > window.t_close):
+        if span and (span[0] < window.t_open or span[1] > window.t_close + RUN_ON_MAX):
             raise ValueError(f"placement: the {name}'s envelope runs from {span[0] * 1e9:.4g} "
                              f"to {span[1] * 1e9:.4g} ns, outside the window "
-                             f"{window.t_open * 1e9:.4g} to {window.t_close * 1e9:.4g} ns")
+                             f"{window.t_open * 1e9:.4g} to {window.t_close * 1e9:.4g} ns "
+                             f"and {RUN_ON_MAX * 1e9:g} ns past its close")
 
 
 def feedthrough_pct(p, f, a1=0.025, a2=0.100):

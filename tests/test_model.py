@@ -270,6 +270,15 @@ def test_quiet_inputs_need_no_spectrum():
     assert np.all(mc.multiplier_current(p, DT, z, z) == 0.0)
 
 
+def test_pulse_running_on_past_the_close():
+    p = simple_params()
+    t, echo, tmpl = pulses()
+    # the capture's placement: 1.3 ns of the envelope after the close is in range, 1.6 ns not
+    mc.check_placement(t, echo, tmpl, mc.Window(9e-9, 1e-9 + 4.28e-9 - 1.3e-9))
+    with pytest.raises(ValueError, match="past its close"):
+        mc.check_placement(t, echo, tmpl, mc.Window(9e-9, 1e-9 + 4.28e-9 - 1.6e-9))
+
+
 def test_pulse_outside_its_window_is_refused():
     p = simple_params()
     t, echo, tmpl = pulses()

@@ -76,7 +76,7 @@ amplitudes alone.
 | Echo amplitude | peak up to 100 mV at the pin | the model is linear in the echo; the linearity record reads +1.4% at 50 mV and +3.8% at 100 mV |
 | Template amplitude | peak up to 100 mV; at most 1% of the product \|e~\| \|t~\| drawn where the template's envelope is below 10 mV | Gamma is fitted at 100, 50, 25 and 10 mV (largest residual 0.24% at tt). Every triangle's flanks pass below 10 mV: at 100 mV peak they carry 0.1% of its product, where Gamma is the fit's quadratic, even in A |
 | Window width | from twice the opening edge of the measured g(t) (to within 0.1% of its middle value; 1.47 ns at tt) to 40 ns | a narrower window would cut into the edge; 40 ns is the widest window of the block decks (sw_p, whose close gives k_close) |
-| Placement | the envelopes of echo and template (above 1% of their peak) inside the window; the window anywhere on the grid that covers it from 1 ns before it opens to 0.5 ns after it closes | the pedestals and the close's dependence on V_B were measured with Z settled at the close |
+| Placement | the envelopes of echo and template (above 1% of their peak) start inside the window and end at most 1.5 ns after its close; the window anywhere on the grid that covers it from 1 ns before it opens to 0.5 ns after it closes | the capture's window closes 1.3 ns before its envelopes end, the placement that the bench compares with the transistors; the pedestals and the close's dependence on V_B were measured with Z settled at the close |
 
 The envelope's upper length follows from the window's: the widest window less the capture's lead
 and tail.
