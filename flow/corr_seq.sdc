@@ -1,11 +1,11 @@
 # corr_seq.sdc: timing of the capture sequencer (rtl/corr_seq.sv) at the IP's pins.
 #
 # Times in ns, counted from CLK's rising edge at the CLK pin (architecture section 5):
-#   a window's centre lies 62.5 ns before a CLK rise; a window is 5.58 ns wide (it opens 1.0 ns
-#   before the 4.28 ns envelope and closes 0.3 ns after it), so a window closes
-#   62.5 - 5.58/2 = 59.71 ns before a CLK rise and the next one opens 125 - 62.5 - 2.79 = 59.71 ns
+#   a window's centre lies 62.5 ns before a CLK rise; a window is 3.98 ns wide (it opens 1.0 ns
+#   before the 4.28 ns envelope and closes 1.3 ns before its end), so a window closes
+#   62.5 - 3.98/2 = 60.51 ns before a CLK rise and the next one opens 125 - 62.5 - 1.99 = 60.51 ns
 #   after it; RST is 40 ns high and falls 20 ns before the first window to capture, so it falls
-#   59.71 - 20 = 39.71 ns after a CLK rise (85.29 ns before the next) and rises 0.29 ns before one.
+#   60.51 - 20 = 40.51 ns after a CLK rise (84.49 ns before the next) and rises 0.51 ns after one.
 # Every port delay below carries the margin `margin` toward its tight side: the skew between CLK
 # and the control lines at the pins (the host's timing generator and its routes), 5 ns, 25 times
 # the 200 ps edges and 4% of the period.
@@ -16,51 +16,44 @@
 
 set period  125.0   ;# 8 MHz PRF
 set margin    5.0   ;# CLK against the control lines at the pins, see above
-set rst_rise -0.29  ;# RST rises 0.29 ns before a CLK rise (39.71 - 40)
-set rst_fall 39.71  ;# RST falls 39.71 ns after a CLK rise
-set win_gap  59.71  ;# a window closes 59.71 ns before a CLK rise; the next opens 59.71 ns after
+set rst_rise  0.51  ;# RST rises 0.51 ns after a CLK rise (40.51 - 40)
+set rst_fall 40.51  ;# RST falls 40.51 ns after a CLK rise
+set win_gap  60.51  ;# a window closes 60.51 ns before a CLK rise; the next opens 60.51 ns after
 
 create_clock -name CLK -period $period [get_ports CLK]
 
 # The latches' enable is RST, a data pin for STA, which leaves a latch and all that passes
 # through it untimed unless a clock reaches its gate. This clock stands for RST at the latches'
 # gates: one pulse each capture, at the same phase of CLK in every capture, so the PRF period;
-# high from RST's rise (-0.29, written as 124.71 of the cycle before) to its fall (39.71 + 125).
+# high from RST's rise (0.51) to its fall (40.51).
 # It starts at the gates, not at the RST pin, so that RST's other loads (the count's clear, EN)
 # stay data paths with RST's input delays; RST's route to the gates (input buffer, under 1 ns)
 # is not in it: a later closing only eases RANGE's and PD's checks below, and delays what the
 # latches pass by as much, against 17 ns of slack or more. Its edges are nominal; the margin is in
 # the delays of RANGE and PD, the latches' data and reset. The clock tree is built for CLK only
 # (CTS_ARGS in config.mk).
+# What the latches pass is first sampled at the CLK rise 124.49 ns after they open (84.49 ns
+# after RST's fall), the default setup relation, and lets a window through 20 ns after RST falls.
 create_clock -name RST_GATE -period $period \
-    -waveform [list [expr {$period + $rst_rise}] [expr {$period + $rst_fall}]] \
+    -waveform [list $rst_rise $rst_fall] \
     [all_registers -level_sensitive -clock_pins]
-
-# Exception: the latches open as RST rises, 0.29 ns before a CLK rise, while RST clears the count
-# and holds EN low; what they pass is first sampled, or first lets a window through, after RST
-# falls: at the CLK rise 85.29 ns after the fall, and at the first window, 20 ns after it. So
-# paths from the latches end at the second CLK rise after the opening, not the first (setup 2);
-# the hold check stays on the CLK rise before the opening (hold 1): at the rise 0.29 ns after it
-# the clear is taking the count to 0 whatever its flops sample.
-set_multicycle_path -setup 2 -from [get_clocks RST_GATE] -to [get_clocks CLK]
-set_multicycle_path -hold 1 -from [get_clocks RST_GATE] -to [get_clocks CLK]
 
 # ---- inputs: the host's 200 ps edges ----
 set_input_transition 0.2 [get_ports {CLK RST RANGE PD}]
 
 # RST: each edge its own delay.
-#   rise: -0.29 - 5 = -5.29 earliest, -0.29 + 5 = 4.71 latest (it clears the count and opens the
+#   rise: 0.51 - 5 = -4.49 earliest, 0.51 + 5 = 5.51 latest (it clears the count and opens the
 #         latches; the clear's assertion has no check, EN's fall is timed to the outputs)
-#   fall: 39.71 - 5 = 34.71 earliest: removal against the CLK rise before it;
-#         39.71 + 5 = 44.71 latest: recovery against the CLK rise after it, and EN's rise
+#   fall: 40.51 - 5 = 35.51 earliest: removal against the CLK rise before it;
+#         40.51 + 5 = 45.51 latest: recovery against the CLK rise after it, and EN's rise
 set_input_delay -clock CLK -rise -min [expr {$rst_rise - $margin}] [get_ports RST]
 set_input_delay -clock CLK -rise -max [expr {$rst_rise + $margin}] [get_ports RST]
 set_input_delay -clock CLK -fall -min [expr {$rst_fall - $margin}] [get_ports RST]
 set_input_delay -clock CLK -fall -max [expr {$rst_fall + $margin}] [get_ports RST]
 
 # RANGE changes only while RST is high (SEL latches it then):
-#   -0.29 - 5 = -5.29 earliest: from RST's rise, less the margin;
-#   39.71 - 5 = 34.71 latest: settled the margin ahead of RST's fall, which closes the latch
+#   0.51 - 5 = -4.49 earliest: from RST's rise, less the margin;
+#   40.51 - 5 = 35.51 latest: settled the margin ahead of RST's fall, which closes the latch
 #   (the latch's setup check against RST_GATE's fall)
 set_input_delay -clock CLK -min [expr {$rst_rise - $margin}] [get_ports RANGE]
 set_input_delay -clock CLK -max [expr {$rst_fall - $margin}] [get_ports RANGE]
@@ -72,16 +65,16 @@ set_input_delay -clock CLK -max [expr {$rst_fall - $margin}] [get_ports RANGE]
 # CLK and the latches' recovery against RST_GATE's fall are timed there, each at least as tight
 # as for a fall at the same phase with RST low (the latches then closed until the next capture).
 #   0 + 5 = 5 earliest: removal against the CLK rise before it
-#   39.71 - 5 = 34.71 latest: recovery against RST_GATE's fall and the next CLK rise
+#   40.51 - 5 = 35.51 latest: recovery against RST_GATE's fall and the next CLK rise
 set_input_delay -clock CLK -min $margin [get_ports PD]
 set_input_delay -clock CLK -max [expr {$rst_fall - $margin}] [get_ports PD]
 
 # ---- outputs ----
-# EN must settle after the CLK rise that counts a window before the next window opens, 59.71 ns
-# later, so its external setup is 125 - 59.71 = 65.29, plus the margin: 70.29 (settled 5 ns before
-# the window opens). It must not change before the window it passes has closed, 59.71 ns before
-# that CLK rise, so its external hold is -59.71, plus the margin: a min delay of
-# 59.71 - 5 = 54.71. The same bounds hold EN's rise at RST's fall (20 ns before the first window).
+# EN must settle after the CLK rise that counts a window before the next window opens, 60.51 ns
+# later, so its external setup is 125 - 60.51 = 64.49, plus the margin: 69.49 (settled 5 ns before
+# the window opens). It must not change before the window it passes has closed, 60.51 ns before
+# that CLK rise, so its external hold is -60.51, plus the margin: a min delay of
+# 60.51 - 5 = 55.51. The same bounds hold EN's rise at RST's fall (20 ns before the first window).
 # SEL joins B7 to B and DONE tells the host that B holds: both settle, like EN, before the next
 # window and stay put through the last one.
 set_output_delay -clock CLK -max [expr {$period - $win_gap + $margin}] [get_ports {EN SEL DONE}]

@@ -25,7 +25,7 @@
 // output; the bench compares only after its first PD, and counts an x from
 // the model after that as a failure.
 // A CLK edge at RST's fall is outside the architecture's timing (RST falls
-// 39 ns after one edge and 85 ns before the next): the bench never makes
+// 40.5 ns after one edge and 84.5 ns before the next): the bench never makes
 // one, and what the model would give there states nothing of the design.
 
 `timescale 1ns/1ps

@@ -149,7 +149,7 @@ module corr_seq_reset_tb;
         pd[PD_LEVEL] = 1'b0;
         sample("pd_fallen");
 
-        // 39.36 ns after CLK's rise as in bench/seq.sp, 85.64 ns before the late clock's first
+        // 39.36 ns after CLK's rise, 85.64 ns before the late clock's first
         run_to(101.86);
         for (int i = PD_RST_SHORT; i <= RST_PD_LONG; i++)
             rst[i] = 1'b0;

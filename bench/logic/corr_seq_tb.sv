@@ -9,10 +9,11 @@
 // compares nothing, or does not run to its end, is one failure too.
 //
 // Timing (architecture, section 5): CLK 8 MHz (125 ns), rising at
-// 62.5 ns + k 125 ns; RST 40 ns high, falling 39 ns after one rising CLK
-// edge and 85 ns before the next, so it rises just before a CLK edge, which
-// comes while it is high. The bench lets RST fall 39.0 to 39.8 ns after an
-// edge (39.36 ns as bench/seq.sp; the ends of the range in clk_near_rst_fall)
+// 62.5 ns + k 125 ns; RST 40 ns high, falling 40.5 ns after one rising CLK
+// edge and 84.5 ns before the next, so it rises just after a CLK edge and no
+// edge comes while it is high. The bench lets RST fall 40.1 to 40.9 ns after
+// an edge (40.51 ns as bench/seq.sp; the ends of the range in
+// clk_near_rst_fall)
 // and RANGE and PD change away from CLK's and RST's edges. PD's timing is not
 // bound by the architecture; the bench keeps it 2 ns or more from any other
 // edge, so the result never hangs on the order of two events in one step.
@@ -35,7 +36,7 @@ module corr_seq_tb;
 
     localparam real T_PRF   = 125.0;   // 8 MHz PRF
     localparam real T_RST   = 40.0;    // RST high time
-    localparam real T_FALL  = 39.36;   // RST's fall after a rising CLK edge (bench/seq.sp)
+    localparam real T_FALL  = 40.51;   // RST's fall after a rising CLK edge (bench/seq.sp)
     localparam real T_RNG   = 20.0;    // host sets RANGE this long after the edge before RST
     localparam real SETTLE  = 0.1;     // outputs compared this long after an input change
 
@@ -295,21 +296,21 @@ module corr_seq_tb;
         case_end(1, 1);
     endtask
 
-    // RST's fall at the ends of the bench's range: 39.0 ns after an edge (86
-    // before the next) and 39.8 ns (85.2 before the next)
+    // RST's fall at the ends of the bench's range: 40.1 ns after an edge
+    // (84.9 before the next) and 40.9 ns (84.1 before the next)
     task automatic case_clk_near_rst_fall;
         case_begin("clk_near_rst_fall");
-        capture(1'b0, 39.0);
+        capture(1'b0, 40.1);
         edges(2);
-        capture(1'b1, 39.0);
+        capture(1'b1, 40.1);
         edges(9);
-        capture(1'b0, 39.8);
+        capture(1'b0, 40.9);
         edges(2);
-        capture(1'b1, 39.8);
+        capture(1'b1, 40.9);
         edges(9);
-        capture(1'b1, 39.0);
-        capture(1'b0, 39.8);
-        capture(1'b1, 39.8);
+        capture(1'b1, 40.1);
+        capture(1'b0, 40.9);
+        capture(1'b1, 40.9);
         edges(9);
         case_end(3, 3);
     endtask
@@ -374,12 +375,12 @@ module corr_seq_tb;
 
     // an offset from a rising edge for PD (frac 0.25) or RANGE (frac 0.75):
     // 3.25 to 121.75 ns, 2 ns or more from CLK's edges (0, 62.5), RST's rise
-    // (124.0 to 124.8) and fall (39.0 to 39.8) and a capture's RANGE (20.0)
+    // (0.1 to 0.9) and fall (40.1 to 40.9) and a capture's RANGE (20.0)
     function automatic real offset(input int unsigned r, input real frac);
         int n;
         n = 3 + r % 100;                             // 3 .. 102
         if (n >= 18 && n <= 22)      n += 99;        // 117 .. 121
-        else if (n >= 37 && n <= 41) n += 70;        // 107 .. 111
+        else if (n >= 38 && n <= 42) n += 70;        // 108 .. 112
         else if (n >= 60 && n <= 64) n += 52;        // 112 .. 116
         return n + frac;
     endfunction
@@ -392,9 +393,9 @@ module corr_seq_tb;
             edges(s % 11);
             s = xs32(s);
             if (s % 2)
-                capture(s[8], 39.0 + (s[15:12] % 9) * 0.1);
+                capture(s[8], 40.1 + (s[15:12] % 9) * 0.1);
             else
-                rst_pulse(39.0 + (s[15:12] % 9) * 0.1);
+                rst_pulse(40.1 + (s[15:12] % 9) * 0.1);
         end
     endtask
 
