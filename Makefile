@@ -95,7 +95,7 @@ extract: $(OWN_PEX:%=$(BUILD)/extracted/%.spice)
 
 $(BUILD)/extracted/%.spice: $(LAYOUT_OUT)/%.gds layout/pex.py spice/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $* -D own= --to $(BUILD)/magic
-	$(PYTHON) layout/pex.py $* $(BUILD)/magic/$*.spice $@ $(PEX_ARGS_$*)
+	$(PYTHON) layout/pex.py $* $(BUILD)/magic/$*.spice $@ --schematic spice/$*.spice $(PEX_ARGS_$*)
 
 stim: $(STIM_OUT)/capture.inc
 

@@ -15,6 +15,12 @@ multam: corr_mult driven through four corr_term, biased by corr_bias (review fin
 *   shunt_ff    shunt C at one pin at 4.35 GHz, Im(Y_in)/omega, worst of an echo and a template
 *               pin (the MIM bottom plates are in corr_term's extracted netlist).
 *   term_s11_db S11 of one pin (50 ohm), worst of an echo and a template pin, 4.09 to 4.61 GHz.
+*   vgh_room_mv VDD - VGH at the operating point.
+*   loop_upper_mv, loop_lower_mv  the bias loops' errors: XR - VREF and VGL - GLR in corr_bias.
+*   drv_vgl_mv, drv_vfl_mv, drv_vgh_mv, drv_vfh_mv  |V_DS| - |V_DSAT| of each bias line's shunt
+*               PMOS in corr_bias (XMHG, XMHF, XM2G, XM2F), at the operating point.
+*   triode_i1_mv .. triode_i4_mv  least V_DSAT - |V_DS| of each triode core (XMT1 .. XMT4) over
+*               the transient's last carrier period, in-phase and anti-phase copies.
 * Two identical copies: A (in-phase; AC drive on ECHO_P) and B (anti-phase; AC drive on TMPL_P).
 
 *---- include ----
@@ -79,7 +85,16 @@ XMB ephB eplB enhB enlB tphB tplB tnhB tnlB vfhB vflB vghB vglB zb vddmb 0 corr_
 XBB irefb pd vref vfhB vflB vghB vglB ibab vddbb 0 corr_bias
 *---- probes ----
 .save v(za) v(zb) i(vza) i(vzb) i(vddma) i(vddba) v(xma.a1) v(vref)
-.save v(epa) v(sepa) v(tpb) v(stpb)
+.save v(epa) v(sepa) v(tpb) v(stpb) v(vddba) v(vghA) v(vglA) v(xba.xr) v(xba.xcore.glr)
+* the triode cores' V_DSAT and V_DS (the project's extraction names the merged cores XMT1..4)
+.save @m.xma.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xma.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xma.xmt2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xma.xmt2.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xma.xmt3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xma.xmt3.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xma.xmt4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xma.xmt4.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xmb.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmb.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xmb.xmt2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmb.xmt2.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xmb.xmt3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmb.xmt3.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xmb.xmt4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmb.xmt4.msky130_fd_pr__nfet_01v8_lvt[vds]
 
 *---- control ----
 .control
@@ -99,6 +114,21 @@ set vz0_mv = "$&vz0_mv"
 set stack_ma = "$&stack_ma"
 set bias_ua = "$&bias_ua"
 set vds0_mv = "$&vds0_mv"
+* headroom of the bias lines' drivers, and the two loops' errors
+let err = 1000*(v(xba.xr) - v(vref))
+set err_upper = "$&err"
+let err = 1000*(v(vglA) - v(xba.xcore.glr))
+set err_lower = "$&err"
+let vgh_room = 1000*(v(vddba) - v(vghA))
+set vgh_room = "$&vgh_room"
+let drv = 1000*(abs(@m.xba.xcore.xmhg.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xba.xcore.xmhg.msky130_fd_pr__pfet_01v8[vdsat]))
+set drv_vgl = "$&drv"
+let drv = 1000*(abs(@m.xba.xcore.xmhf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xba.xcore.xmhf.msky130_fd_pr__pfet_01v8[vdsat]))
+set drv_vfl = "$&drv"
+let drv = 1000*(abs(@m.xba.xcore.xm2g.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xba.xcore.xm2g.msky130_fd_pr__pfet_01v8[vdsat]))
+set drv_vgh = "$&drv"
+let drv = 1000*(abs(@m.xba.xcore.xm2f.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xba.xcore.xm2f.msky130_fd_pr__pfet_01v8[vdsat]))
+set drv_vfh = "$&drv"
 * 2. input admittance of ECHO_P (copy A) and TMPL_P (copy B), .ac on the same operating point
 ac lin 27 4.09e9 4.61e9
 let ya = (v(sepa) - v(epa))/50/v(epa)
@@ -133,6 +163,36 @@ set gz = "$&gz"
 alter vza dc = $vz0
 * 4. continuous sines, mean I_Z over 20 whole periods from 3.2 ns
 tran 1e-12 7.9e-9 0 2e-12
+* least V_DSAT - |V_DS| of each core over the last carrier period, both copies
+let last = time ge (7.9e-9 - 1/4.35e9)
+let ta = vecmin((@m.xma.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xma.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tb = vecmin((@m.xmb.xmt1.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xmb.xmt1.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tri = 1000*ta
+if tb < ta
+  let tri = 1000*tb
+end
+set triode_i1 = "$&tri"
+let ta = vecmin((@m.xma.xmt2.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xma.xmt2.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tb = vecmin((@m.xmb.xmt2.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xmb.xmt2.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tri = 1000*ta
+if tb < ta
+  let tri = 1000*tb
+end
+set triode_i2 = "$&tri"
+let ta = vecmin((@m.xma.xmt3.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xma.xmt3.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tb = vecmin((@m.xmb.xmt3.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xmb.xmt3.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tri = 1000*ta
+if tb < ta
+  let tri = 1000*tb
+end
+set triode_i3 = "$&tri"
+let ta = vecmin((@m.xma.xmt4.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xma.xmt4.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tb = vecmin((@m.xmb.xmt4.msky130_fd_pr__nfet_01v8_lvt[vdsat] - abs(@m.xmb.xmt4.msky130_fd_pr__nfet_01v8_lvt[vds]))*last + (1 - last))
+let tri = 1000*ta
+if tb < ta
+  let tri = 1000*tb
+end
+set triode_i4 = "$&tri"
 linearize i(vza) i(vzb)
 let n1 = floor(3.2e-9/1e-12)
 let n2 = floor((3.2e-9 + 20/4.35e9)/1e-12) - 1
@@ -150,6 +210,17 @@ echo "bias_ua = $bias_ua"
 echo "vds0_mv = $vds0_mv"
 echo "shunt_ff = $shunt"
 echo "term_s11_db = $s11w"
+echo "vgh_room_mv = $vgh_room"
+echo "loop_upper_mv = $err_upper"
+echo "loop_lower_mv = $err_lower"
+echo "drv_vgl_mv = $drv_vgl"
+echo "drv_vfl_mv = $drv_vfl"
+echo "drv_vgh_mv = $drv_vgh"
+echo "drv_vfh_mv = $drv_vfh"
+echo "triode_i1_mv = $triode_i1"
+echo "triode_i2_mv = $triode_i2"
+echo "triode_i3_mv = $triode_i3"
+echo "triode_i4_mv = $triode_i4"
 .endc
 
 .end

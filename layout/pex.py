@@ -7,7 +7,11 @@
    areas and perimeters summed (each finger's source and drain sides kept apart). Devices whose
    four terminals are one net (shorted dummies) are dropped. LVS merges both alike; ngspice
    runs the merged netlist several times faster (docs/failures.md).
-2. Deep n-well junctions (--pockets). Magic extracts a pocket as overlap capacitance (p-well to
+2. Schematic names (--schematic). Each merged transistor whose model, gate, body and pair of
+   source/drain nets match exactly one transistor of the cell's schematic takes that device's
+   name (XMT1 for corr_mult's first core), so that benches probe it as @m.xdut.xmt1... on the
+   extraction as on the schematic; the others keep Magic's.
+3. Deep n-well junctions (--pockets). Magic extracts a pocket as overlap capacitance (p-well to
    deep n-well, 120 aF/um2, area only; sky130A.tech, defaultoverlap pwell dnwell), not as the
    kit's pw2dn junction diode. For each pocket whose body is an inner node of the cell (the
    follower sources A1, A3, B2, B4 of corr_mult), the capacitance that Magic leaves out is
@@ -24,7 +28,8 @@
    commented with its pocket, sizes and bias. Pockets whose body is a port (Z, VSS, VREF) are
    left to spice/corr_top.spice, where their junctions stand as marked estimates.
 
-    python3 layout/pex.py CELL BASE_NETLIST OUT [--pockets FILE [--reverse NET=V,NET=V,...]]
+    python3 layout/pex.py CELL BASE_NETLIST OUT [--schematic FILE] [--pockets FILE
+                          [--reverse NET=V,NET=V,...]]
 
 Exits non-zero, writing nothing, on a missing or garbled input.
 """
@@ -128,7 +133,47 @@ def merged(lines):
     return text
 
 
-def own_extraction(cell, base_text, rows, reverse=None):
+def _terminals(words):
+    """(model, gate, body, {source, drain}) of a transistor line's words, lower case."""
+    _, d, g, src, b, model = (w.lower() for w in words[:6])
+    return (model, g, b, frozenset((d, src)))
+
+
+def schematic_names(cell, text):
+    """{terminals: name} of the transistors of .subckt cell in a schematic that no other
+    transistor there shares."""
+    head = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b.*$", text)
+    if not head:
+        raise ValueError(f"the schematic has no .subckt {cell}")
+    end = re.search(r"(?im)^\.ends\b", text[head.end():])
+    names, seen = {}, set()
+    for line in text[head.end():head.end() + end.start()].splitlines():
+        words = line.split()
+        if len(words) < 7 or words[0][0] not in "Xx" or "fet" not in words[5].lower():
+            continue
+        key = _terminals(words)
+        if key in seen:
+            names.pop(key, None)
+        else:
+            names[key] = words[0]
+        seen.add(key)
+    return names
+
+
+def renamed(lines, names):
+    """Device lines with each transistor that matches a schematic name renamed to it."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "Xx" and "=" not in words[5]:
+            name = names.get(_terminals(words))
+            if name:
+                line = " ".join([name] + words[1:])
+        out.append(line)
+    return out
+
+
+def own_extraction(cell, base_text, rows, reverse=None, names=None):
     """The base netlist with its parallel fingers merged and the junction capacitance of its
     inner-node pockets (rows of a pockets file) added."""
     head = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", base_text)
@@ -153,7 +198,7 @@ def own_extraction(cell, base_text, rows, reverse=None):
     if rows and not lines:
         raise ValueError("no pocket on an inner node: nothing to add")
     cut = head.end() + end.start()
-    body = "\n".join(merged(base_text[head.end():cut].splitlines()))
+    body = "\n".join(renamed(merged(base_text[head.end():cut].splitlines()), names or {}))
     added = ("plus the deep n-well junctions of its inner-node pockets" if lines
              else "no pocket junction added")
     header = (f"* {cell}, extracted by the project: signoff extract's netlist (Magic) with its\n"
@@ -165,18 +210,20 @@ def own_extraction(cell, base_text, rows, reverse=None):
 def main(argv):
     args = argv[1:]
     opts = {}
-    while len(args) >= 2 and args[-2] in ("--pockets", "--reverse"):
+    while len(args) >= 2 and args[-2] in ("--pockets", "--reverse", "--schematic"):
         opts[args[-2]] = args[-1]
         del args[-2:]
     if len(args) != 3 or "--reverse" in opts and "--pockets" not in opts:
-        print("usage: python3 layout/pex.py CELL BASE_NETLIST OUT [--pockets FILE "
-              "[--reverse NET=V,...]]", file=sys.stderr)
+        print("usage: python3 layout/pex.py CELL BASE_NETLIST OUT [--schematic FILE] "
+              "[--pockets FILE [--reverse NET=V,...]]", file=sys.stderr)
         return 2
     cell, base, out = args
     try:
         rows = pockets(opts["--pockets"]) if "--pockets" in opts else []
+        names = (schematic_names(cell, Path(opts["--schematic"]).read_text())
+                 if "--schematic" in opts else {})
         text = own_extraction(cell, Path(base).read_text(), rows,
-                              reverse_biases(opts.get("--reverse", "")))
+                              reverse_biases(opts.get("--reverse", "")), names)
     except (OSError, ValueError, KeyError) as exc:
         print(f"layout/pex.py: {exc}", file=sys.stderr)
         return 1

@@ -54,6 +54,13 @@
 * OTA's input from VGL; XRS, the upper OTA's input from the replica node XR); corr_bias closes
 * both loops, and the biasloop bench breaks each there (review finding L2), as amploop breaks the
 * amplifier at INN, without changing the operating point.
+* Headroom (bench multam): VGH = VREF + VGL sits 57 mV under VDD at ss_cold, so VGH's shunt
+* PMOS XM2G runs in weak inversion with 50 mV across it, in triode by BSIM's V_DSAT. The own rows
+* hold the loops' errors (XR - VREF, VGL - GLR) within 15 mV: with their drivers working they
+* read under 10 mV at every corner (finite OTA gain and systematic offset). Starved of
+* headroom the loops break: multam at ss_cold with VDD at 1.65 and 1.60 V (VREF kept) put VGH
+* 9 and 5 mV under VDD and read -2.7 and -25.6 mV upper, -24.8 and -67.1 mV lower. 15 mV is a
+* seventh of the cores' 100 mV of V_ov - V_DS0.
 .subckt corr_bias IREF PD VREF VFH VFL VGH VGL IBA VDD VSS
 Xcore IREF PD VREF VFH VFL VGH VGL IBA VDD VSS VGL XR XR corr_bias_core
 .ends corr_bias

@@ -30,6 +30,13 @@
 * (build/layout/corr_mult.pockets): core halves p-well 25.9 um2 / 20.5 um, DNW 51.2 um2 /
 * 28.7 um; followers p-well 43.2 um2 / 28.2 um, DNW 76.4 um2 / 36.4 um.
 
+* Triode margin (own rows triode_i1 .. i4, bench multam): at the template's peaks every core
+* leaves triode by a few mV (least V_DSAT - |V_DS| -3 to -10 mV over the corners). The bar is
+* -20 mV: the gain per volt of template then falls smoothly with the template's amplitude
+* (multam at ss_cold with 80, 100, 120 and 140 mV templates: 8.77, 8.25, 7.70, 7.15 /V, the
+* cores at +3, -10, -20, -29 mV), with no step where a core saturates, and the model fits that
+* compression from runs at the stated amplitudes. Deeper than -20 mV the cores sit where the
+* model has no fit and only bias or V_T drift would take them.
 .subckt corr_mult EPH EPL ENH ENL TPH TPL TNH TNL VFH VFL VGH VGL Z VDD VSS
 
 * ---- upper half (VDD to Z): I1 and I3 ----

@@ -96,3 +96,24 @@ def test_parallel_fingers_merge_with_their_sides_kept():
 def test_merge_refuses_an_unreadable_parameter():
     with pytest.raises(ValueError, match="cannot read"):
         dnw.own_extraction("corr_x", FINGERS.replace("w=2 l=0.3", "w=2 l=0.3 junk"), [])
+
+
+def test_schematic_names_follow_the_terminals_in_either_order():
+    names = dnw.schematic_names("corr_mult", (CASES / "dnw_schematic.spice").read_text())
+    text = dnw.own_extraction("corr_mult", (CASES / "dnw_base.spice").read_text(), [],
+                              names=names)
+    assert "XMF1 VDD EPH A1 A1 sky130_fd_pr__nfet_01v8_lvt" in text
+    assert "XMT1 A1 EPL Z Z sky130_fd_pr__nfet_01v8_lvt" in text
+    assert "\nX0 " not in text and "\nX1 " not in text
+
+
+def test_schematic_names_skip_a_shared_set_of_terminals():
+    text = (CASES / "dnw_schematic.spice").read_text().replace(
+        "XRB1", "XMT9 A1 EPL Z Z sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nXRB1")
+    names = dnw.schematic_names("corr_mult", text)
+    assert sorted(names.values()) == ["XMF1"]
+
+
+def test_schematic_without_the_cell_raises():
+    with pytest.raises(ValueError, match="no .subckt corr_mult"):
+        dnw.schematic_names("corr_mult", "* empty\n")
