@@ -120,7 +120,8 @@ touchstone:
 logic:
 	$(PYTHON) -m meas.logic --out $(BUILD)/logic
 
-capture: all
+# the capture runs the drawn cells' views: their layouts and the project's extractions
+capture: all layout extract
 	signoff sim signoff/correlator.toml capture --corner tt
 
 # the command bench `flow` by hand; signoff runs the same script in its run folder
