@@ -111,7 +111,7 @@ def multiplier(d, g_on, freqs=decks.FREQS, amps=decks.AMPS):
 def switches(d):
     """Switch, bank and leakage parameters from sw_g, sw_p, sw_c and sw_noise in folder d."""
     g = figures(d / "sw_g.log", ["rs_ohm", "ron_ohm", "t_open_s", "width_s"])
-    rec = _record(d / "sw_g.txt", ("g",))
+    rec = _record(d / "sw_g.txt", ("g", "gl"))
     g_t = rec["time"] - g["t_open_s"]
     keep = np.concatenate(([True], np.diff(g_t) > 0))
     ped = figures(d / "sw_p.log", ["rst_step_mv", "open_step_mv", "close_step_mv",
@@ -126,7 +126,8 @@ def switches(d):
     if band.sum() < 3:
         raise BlockError("sw_noise.txt: fewer than three points from 1 MHz to 1 GHz")
     rn = figures(d / "sw_noise.log", ["reset_noise_v2"])
-    return {"g_t": g_t[keep], "g_w": rec["g"][keep], "width_g": g["width_s"],
+    return {"g_t": g_t[keep], "g_w": rec["g"][keep], "g_w_long": rec["gl"][keep],
+            "width_g": g["width_s"],
             "width_max": decks.W_LONG,
             "r_s": g["rs_ohm"], "r_on": g["ron_ohm"],
             "c_zsw": cap["c_zsw_pf"] * 1e-12, "c_ch": c_ch, "c_b": cap["c_short_pf"] * 1e-12,

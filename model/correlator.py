@@ -79,6 +79,7 @@ class Params:
     # switches and bank
     g_t: np.ndarray              # s: time from the window's 50 % opening, of g_w
     g_w: np.ndarray              # S: conductance of R_S + window gate through a window
+    g_w_long: np.ndarray         # S: the same in long range (SEL high), on g_t
     width_g: float               # s: width of the window in which g_w was taken
     width_max: float             # s: widest window of the block decks
     r_s: float                   # ohm
@@ -258,19 +259,21 @@ def section4_response(a_m, tau, a1=0.025, a2=0.100, base=4.28e-9, tail=0.3e-9, g
     return 2.0 * gain * a_m * a1 * a2 / 2.0 * np.trapezoid(e ** 2 * weight, t)
 
 
-def window_conductance(p, t_from_open, width):
+def window_conductance(p, t_from_open, width, long_range=False):
     """g(t) of a window of any width in the range (width_range): the measured opening edge up
     to the measured window's middle, the conductance there held, the measured closing edge
-    from as long before the close; a narrower window cuts the held middle out."""
+    from as long before the close; a narrower window cuts the held middle out.  In long range
+    the series path is corr_sw's long-range one (g_w_long)."""
     lo, hi = width_range(p)
     if not lo <= width <= hi:
         raise ValueError(f"window width {width * 1e9:.3g} ns is outside the model's range "
                          f"{lo * 1e9:.3g} to {hi * 1e9:.3g} ns")
+    g_w = p.g_w_long if long_range else p.g_w
     t = np.asarray(t_from_open, dtype=float)
     half = 0.5 * min(width, p.width_g)
-    g_mid = np.interp(0.5 * p.width_g, p.g_t, p.g_w)
-    rising = np.interp(t, p.g_t, p.g_w, left=p.g_w[0], right=p.g_w[-1])
-    falling = np.interp(t - width + p.width_g, p.g_t, p.g_w, left=p.g_w[0], right=p.g_w[-1])
+    g_mid = np.interp(0.5 * p.width_g, p.g_t, g_w)
+    rising = np.interp(t, p.g_t, g_w, left=g_w[0], right=g_w[-1])
+    falling = np.interp(t - width + p.width_g, p.g_t, g_w, left=g_w[0], right=g_w[-1])
     return np.where(t < half, rising, np.where(t >= width - half, falling, g_mid))
 
 
@@ -340,7 +343,7 @@ def capture(p, t, i_n, windows, v_b0, long_range=False, nonlinear=True):
         if len(idx) < 10:
             raise ValueError(f"the time grid does not cover window {j}")
         x[0] = p.v_z0 + i_n[idx[0]] / p.g_z
-        g = window_conductance(p, t[idx] - w.t_open, w.width)
+        g = window_conductance(p, t[idx] - w.t_open, w.width, long_range)
         for m in range(len(idx) - 1):
             n0, n1 = idx[m], idx[m + 1]
             h = t[n1] - t[n0]
@@ -400,7 +403,7 @@ def _adjoint_weights(p, t, window, long_range=False):
     close (k_close included): h_i[n] for a current into Z at t[n] (V/A, times dt), h_v[n] for
     a voltage in series with the window path, and w0, the weight of V_B at the grid's start."""
     g_r = p.g_range if long_range else 0.0
-    g = window_conductance(p, t - window.t_open, window.width)
+    g = window_conductance(p, t - window.t_open, window.width, long_range)
     n = len(t)
     n_state = 3 if long_range else 2
     ps, qs = [], []

@@ -308,31 +308,34 @@ def _bank_amp(c):
 def sw_g(header, netlist):
     """Deck of g(t), the window path's conductance from Z to B (R_S and the window gate) through
     a window of the capture's timing: copies gp (Z at VREF + DV) and gm (VREF - DV), B held at
-    VREF; g = (I_B(gp) - I_B(gm)) / (2 DV), in which the gate edges' injection cancels."""
+    VREF; g = (I_B(gp) - I_B(gm)) / (2 DV), in which the gate edges' injection cancels.  Copies
+    lp and lm, likewise with SEL high, give gl, the long range's path."""
     lines = [_head("model block sw_g: the window path's conductance through a capture window",
                    header, netlist),
              "*---------------------------------------------------------------- params",
              f".param dv = {DV}",
              "*---------------------------------------------------------------- sources, DUT",
              "VDD vdd 0 {vdd}", "VREF vref 0 {vref}",
-             "* EN as the sequencer's bridge gives it, RST and SEL low (short range)",
-             "VEN en 0 {vdd}", "VRST rst 0 0", "VSEL sel 0 0"]
-    for c, sign in (("gp", "+"), ("gm", "-")):
+             "* EN as the sequencer's bridge gives it, RST low, SEL low (short) or high (long)",
+             "VEN en 0 {vdd}", "VRST rst 0 0", "VSELS sels 0 0", "VSELL sell 0 {vdd}"]
+    for c, sign, sel in (("gp", "+", "sels"), ("gm", "-", "sels"),
+                         ("lp", "+", "sell"), ("lm", "-", "sell")):
         lines += [f"* copy {c}: Z at VREF {sign} dv, B at VREF, WIN from 50 ohm, 200 ps edges",
                   f"VZ{c} z{c} 0 {{vref{sign}dv}}",
                   f"VB{c} b{c} 0 {{vref}}",
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_G, W_CAPTURE)}",
                   f"RWIN{c} wins{c} win{c} 50",
-                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst sel vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst {sel} vdd 0 corr_sw"]
     t_mid = T_G + W_CAPTURE / 2
     lines += ["*---------------------------------------------------------------- probes",
-              ".save i(vbgp) i(vbgm) v(xswgp.ns) v(xswgm.ns)",
+              ".save i(vbgp) i(vbgm) i(vblp) i(vblm) v(xswgp.ns) v(xswgm.ns)",
               "*---------------------------------------------------------------- control",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
               f"tran 5e-12 {T_G + W_CAPTURE + 3e-9:.6e} 0 5e-12",
               "let g = (i(vbgp) - i(vbgm))/(2*0.01)",
-              "wrdata sw_g.txt g",
+              "let gl = (i(vblp) - i(vblm))/(2*0.01)",
+              "wrdata sw_g.txt g gl",
               "* R_S and R_on at the window's middle, from the far side ns of R_S",
               f"meas tran ibp find i(vbgp) at={t_mid:.6e} > /dev/null",
               f"meas tran ibm find i(vbgm) at={t_mid:.6e} > /dev/null",

@@ -27,7 +27,7 @@ def simple_params(**kw):
     f = np.logspace(3, np.log10(2e10), 50)
     base = dict(freqs=np.array([4.09e9, 4.35e9, 4.61e9]), k_gain=np.array([7.0, 7.0, 7.0]) + 0j,
                 a2_ref=0.1, a2_min=0.01, a2_max=0.1, c_comp=0j, kappa_t=0.0, g_z=1 / 175.0,
-                g_z2=0.0, c_zm=0.2e-12, v_z0=0.0, g_t=g_t, g_w=g_w, width_g=W, width_max=40e-9,
+                g_z2=0.0, c_zm=0.2e-12, v_z0=0.0, g_t=g_t, g_w=g_w, g_w_long=g_w, width_g=W, width_max=40e-9,
                 r_s=530.0, r_on=30.0, c_zsw=0.0,
                 c_ch=0.0, c_b=5e-12, c_long=40e-12, g_range=0.03, k_close=0.0, rst_step=0.0,
                 open_step=0.0, close_step=0.0, q_open=0.0, i_leak=0.0, g_leak=0.0, gain=4.0,
@@ -179,7 +179,7 @@ def measured_params(**kw):
     bump = 0.07 * np.exp(-((t - 0.4e-9) / 0.12e-9) ** 2)
     fall = 1.0 / (1.0 + np.exp((t - W - 0.2e-9) / 20e-12))
     g = g_on * (rise + bump) * fall + 1e-12
-    return simple_params(g_t=t, g_w=g, **kw)
+    return simple_params(g_t=t, g_w=g, g_w_long=g, **kw)
 
 
 def test_measured_window_gives_the_record_itself():
