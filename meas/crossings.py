@@ -87,8 +87,11 @@ def run(configs, outdir, cores):
                "--corner", ",".join(CROSSINGS), "-j", str(cores), "--out", str(folder)]
         print(" ".join(cmd), flush=True)
         res = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-        (outdir / f"{name}.log").write_text(res.stdout + res.stderr)
-        if res.returncode != 0 or not (folder / "spec" / "values.csv").is_file():
+        log = res.stdout + res.stderr
+        (outdir / f"{name}.log").write_text(log)
+        # a missed row exits 1 too: that is a result; a run that gave no value is not
+        if res.returncode not in (0, 1) or "not measured" in log \
+                or not (folder / "spec" / "values.csv").is_file():
             raise RuntimeError(f"signoff sim of {name} failed (exit {res.returncode}); see "
                                f"{outdir / f'{name}.log'}")
         folders[name] = folder
