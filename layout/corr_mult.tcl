@@ -54,7 +54,11 @@ proc pocket {name body nf cx cy gs sy rs} {
     set xs [expr {0.24*$nf}]
     # the device, its cell moved to centre on (cx, cy)
     box [fm $cx] [fm $cy] [fm $cx] [fm $cy]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 2 l 0.15 nf $nf guard 1 viasrc 45 viadrn 45
+    # source metal on the source side of the strips, drain metal on the other: the two never
+    # face each other across a strip gap
+    set vs [expr {$sy > 0 ? "+40" : "-40"}]; set vd [expr {$sy > 0 ? "-40" : "+40"}]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 2 l 0.15 nf $nf guard 1 \
+        diffcov 60 viasrc $vs viadrn $vd
     select cell $name
     move to [fm [expr {$cx-$xs-0.835}]] [fm [expr {$cy-2.05}]]
     select clear
@@ -79,7 +83,7 @@ proc pocket {name body nf cx cy gs sy rs} {
     R metal1 [expr {min($gx,$cx+$gs*$xs)-0.15}] [expr {$cy-1.45}] [expr {max($gx,$cx+$gs*$xs)+0.15}] [expr {$cy-1.16}]
     R metal1 [expr {$gx-0.15}] [expr {$cy-1.5}] [expr {$gx+0.15}] [expr {$cy+1.5}]
     # source and drain vias and bars
-    set ys [expr {$cy+0.25*$sy}]; set yd [expr {$cy-0.25*$sy}]
+    set ys [expr {$cy+$::so*$sy}]; set yd [expr {$cy-$::so*$sy}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx-$xs+0.48*$k}]
         if {$k % 2 == 0} { V1 $x $ys } else { V1 $x $yd }
@@ -102,6 +106,11 @@ proc dummy {name nf cx cy rs} {
 }
 
 # ---------------- placement ----------------
+# source and drain bars so = 0.55 um either side of a row's centre: quad sources at |y| = qs,
+# drains at qd; followers' sources at |y| = fs (toward the quad), drains at fd
+set so 0.55
+set qs [expr {6.5+$so}]; set qd [expr {6.5-$so}]
+set fs [expr {19.5-$so}]; set fd [expr {19.5+$so}]
 set vss_x 28.5
 # triode quad, row r0 (y = 6.5): sources at y 6.75, drains at 6.25, gates exit down (right C)
 # row r1 (y = -6.5): sources at -6.75, drains at -6.25, gates exit up (left C)
@@ -130,73 +139,73 @@ dummy DUMF3 16 -27.3 -19.5 -1
 dummy DUMF4 16  27.3 -19.5 -1
 
 # ---------------- Z: spine on x = 0 ----------------
-H metal2  6.75  -5.18  5.18
-H metal2 -6.75  -5.18  5.18
-H metal2 -19.75 -5.74  5.74
-W metal2 0 6.75 -19.75
+H metal2  $qs  -5.18  5.18
+H metal2 -$qs  -5.18  5.18
+H metal2 -$fd -5.74  5.74
+W metal2 0 $qs -$fd
 
 # ---------------- A1, A3: centre gap ----------------
 # A1: XMF1 source (19.25) -> met3 x -1.6 -> T1a drain (6.25) -> jog at y 2.0 -> met4 x 0.8 -> T1b drain (-6.25)
-H metal2 19.25 -5.26 -1.6
-H metal2  6.25 -5.66 -1.6
-V2 -1.6 19.25
-V2 -1.6  6.25
-W metal3 -1.6 19.25 2.0
+H metal2 $fs -5.26 -1.6
+H metal2  $qd -5.66 -1.6
+V2 -1.6 $fs
+V2 -1.6  $qd
+W metal3 -1.6 $fs 2.0
 H metal3 2.0 -1.6 0.8
 V3 0.8 2.0
-W metal4 0.8 2.0 -6.25
-H metal2 -6.25 0.8 5.66
-V2 0.8 -6.25
-V3 0.8 -6.25
+W metal4 0.8 2.0 -$qd
+H metal2 -$qd 0.8 5.66
+V2 0.8 -$qd
+V3 0.8 -$qd
 # A3: XMF3 source (19.25) -> met4 x 1.6 -> T3a drain (6.25) -> jog at y -2.0 -> met3 x -0.8 -> T3b drain (-6.25)
-H metal2 19.25 1.6 5.26
-H metal2  6.25 1.6 5.66
-V2 1.6 19.25
-V3 1.6 19.25
-V2 1.6  6.25
-V3 1.6  6.25
-W metal4 1.6 19.25 -2.0
+H metal2 $fs 1.6 5.26
+H metal2  $qd 1.6 5.66
+V2 1.6 $fs
+V3 1.6 $fs
+V2 1.6  $qd
+V3 1.6  $qd
+W metal4 1.6 $fs -2.0
 V3 1.6 -2.0
 H metal3 -2.0 1.6 -0.8
-W metal3 -0.8 -2.0 -6.25
-H metal2 -6.25 -5.66 -0.8
-V2 -0.8 -6.25
+W metal3 -0.8 -2.0 -$qd
+H metal2 -$qd -5.66 -0.8
+V2 -0.8 -$qd
 
 # ---------------- B2, B4: gaps beside the centre columns ----------------
 # B2: T2a drain (-21.3, 6.25) -> met3 x -15.0 -> XMF2 source (-19.25); met3 y -12.5 -> x 13.2 -> T2b drain (21.3, -6.25)
-H metal2 6.25 -19.86 -15.0
-V2 -15.0 6.25
-W metal3 -15.0 6.25 -19.25
-H metal2 -19.25 -15.0 -12.94
-V2 -15.0 -19.25
+H metal2 $qd -19.86 -15.0
+V2 -15.0 $qd
+W metal3 -15.0 $qd -$fs
+H metal2 -$fs -15.0 -12.94
+V2 -15.0 -$fs
 H metal3 -12.5 -15.0 13.2
-W metal3 13.2 -12.5 -6.25
-H metal2 -6.25 13.2 19.86
-V2 13.2 -6.25
+W metal3 13.2 -12.5 -$qd
+H metal2 -$qd 13.2 19.86
+V2 13.2 -$qd
 # B4: T4a drain (21.3, 6.25) -> met4 x 15.0 -> XMF4 source (-19.25); met4 y -13.5 -> x -13.2 -> T4b drain (-21.3, -6.25)
-H metal2 6.25 15.0 19.86
-V2 15.0 6.25
-V3 15.0 6.25
-W metal4 15.0 6.25 -19.25
-H metal2 -19.25 12.94 15.0
-V2 15.0 -19.25
-V3 15.0 -19.25
+H metal2 $qd 15.0 19.86
+V2 15.0 $qd
+V3 15.0 $qd
+W metal4 15.0 $qd -$fs
+H metal2 -$fs 12.94 15.0
+V2 15.0 -$fs
+V3 15.0 -$fs
 H metal4 -13.5 15.0 -13.2
-W metal4 -13.2 -13.5 -6.25
-H metal2 -6.25 -19.86 -13.2
-V2 -13.2 -6.25
-V3 -13.2 -6.25
+W metal4 -13.2 -13.5 -$qd
+H metal2 -$qd -19.86 -13.2
+V2 -13.2 -$qd
+V3 -13.2 -$qd
 
 # ---------------- VSS: met2 spines at x = +-28.5, met1 rail and substrate tap at y = -34 ----------------
 foreach s {-1 1} {
     set x [expr {$s*$vss_x}]
-    W metal2 $x 19.75 -34.0
+    W metal2 $x $fd -34.0
     V1 $x -34.0
     # T2/T4 sources and the quad dummies' source bars
-    H metal2  6.75 $x [expr {$s*23.22}]
-    H metal2 -6.75 $x [expr {$s*23.22}]
-    H metal2  6.75 $x [expr {$s*33.15}]
-    H metal2 -6.75 $x [expr {$s*33.8}]
+    H metal2  $qs $x [expr {$s*23.22}]
+    H metal2 -$qs $x [expr {$s*23.22}]
+    H metal2  $qs $x [expr {$s*33.15}]
+    H metal2 -$qs $x [expr {$s*33.8}]
 }
 H metal1 -34.0 -28.5 28.5
 R locali -28.1 -34.17 28.1 -33.83
@@ -211,8 +220,8 @@ W metal1  47.0 22.81 -22.81
 # upper followers' drains (19.75) rise to the rail on the outer side
 foreach {cx s} {-9.1 -1 9.1 1} {
     set x [expr {$cx+$s*(3.84+0.55)}]
-    H metal2 19.75 $x [expr {$cx-$s*3.36}]
-    W metal2 $x 19.75 22.81
+    H metal2 $fd $x [expr {$cx-$s*3.36}]
+    W metal2 $x $fd 22.81
     V1 $x 22.81
 }
 
