@@ -13,9 +13,10 @@
 # gaps beside the centre columns. Core gate tracks (met1) run in the channel at y = 0, the
 # anti-phase ones kept apart; TPH and TNH end in their bias resistors laid along the channel,
 # TPL and TNL in resistors beyond the left dummies; follower gates go straight to resistors
-# above and below their rows. Source/drain met1 covers 45% of each strip (viasrc/viadrn 45),
-# enough for the via rows at +-0.25 um: less strip-to-strip capacitance on A1..B4 (the
-# extraction read 3.5 fF less on each). Metal: met1 gates and rails, met2 source/drain bars
+# above and below their rows. Source met1 covers the source end of its strips, drain met1 the
+# other end (40% each), contacts 60% of each strip, bars 0.55 um either side of the row:
+# A1 to Z 3.8 fF and B2 to VSS 7.6 fF in Magic's extraction, against 6.3 and 9.7 with centred
+# metal on 45% and bars 0.5 um apart. Metal: met1 gates and rails, met2 source/drain bars
 # and Z, met3/met4 A and B routes.
 
 set cell corr_mult
@@ -62,8 +63,9 @@ proc pocket {name body nf cx cy gs sy rs} {
     select cell $name
     move to [fm [expr {$cx-$xs-0.835}]] [fm [expr {$cy-2.05}]]
     select clear
-    # isolated p-well inside the ring, DNW and its nwell ring (kit procedure)
-    set px [expr {$xs+0.955}]; set py 2.25
+    # isolated p-well on the ring's outer edge (Magic's DRC allows no less), DNW and its nwell
+    # ring 1.03 um beyond it (kit procedure): the pocket's junction sits on A1..B4
+    set px [expr {$xs+0.835}]; set py 2.05
     R pwell [expr {$cx-$px}] [expr {$cy-$py}] [expr {$cx+$px}] [expr {$cy+$py}]
     set dx [expr {$px+1.03}]; set dy [expr {$py+1.03}]
     box [fm [expr {$cx-$dx}]] [fm [expr {$cy-$dy}]] [fm [expr {$cx+$dx}]] [fm [expr {$cy+$dy}]]
@@ -112,8 +114,8 @@ set so 0.55
 set qs [expr {6.5+$so}]; set qd [expr {6.5-$so}]
 set fs [expr {19.5-$so}]; set fd [expr {19.5+$so}]
 set vss_x 28.5
-# triode quad, row r0 (y = 6.5): sources at y 6.75, drains at 6.25, gates exit down (right C)
-# row r1 (y = -6.5): sources at -6.75, drains at -6.25, gates exit up (left C)
+# triode quad, row r0 (y = 6.5): sources at y 7.05, drains at 5.95, gates exit down (right C)
+# row r1 (y = -6.5): sources at -7.05, drains at -5.95, gates exit up (left C)
 set g_c0r0 [pocket XMT2a VSS 8 -21.3  6.5  1  1  1]
 set g_c1r0 [pocket XMT1a Z   8  -7.1  6.5  1  1  1]
 set g_c2r0 [pocket XMT3a Z   8   7.1  6.5  1  1  1]
@@ -122,8 +124,8 @@ set g_c0r1 [pocket XMT4b VSS 8 -21.3 -6.5 -1 -1 -1]
 set g_c1r1 [pocket XMT3b Z   8  -7.1 -6.5 -1 -1 -1]
 set g_c2r1 [pocket XMT1b Z   8   7.1 -6.5 -1 -1 -1]
 set g_c3r1 [pocket XMT2b VSS 8  21.3 -6.5 -1 -1 -1]
-# followers: upper pair sources at 19.25, drains (VDD) at 19.75; lower pair sources at -19.25,
-# drains (Z) at -19.75; gate C on the side toward the centre
+# followers: upper pair sources at 18.95, drains (VDD) at 20.05; lower pair sources at -18.95,
+# drains (Z) at -20.05; gate C on the side toward the centre
 set g_f1 [pocket XMF1 A1 16 -9.1  19.5  1 -1  1]
 set g_f3 [pocket XMF3 A3 16  9.1  19.5 -1 -1  1]
 set g_f2 [pocket XMF2 B2 16 -9.1 -19.5  1  1 -1]
@@ -145,7 +147,7 @@ H metal2 -$fd -5.74  5.74
 W metal2 0 $qs -$fd
 
 # ---------------- A1, A3: centre gap ----------------
-# A1: XMF1 source (19.25) -> met3 x -1.6 -> T1a drain (6.25) -> jog at y 2.0 -> met4 x 0.8 -> T1b drain (-6.25)
+# A1: XMF1 source (18.95) -> met3 x -1.6 -> T1a drain (5.95) -> jog at y 2.0 -> met4 x 0.8 -> T1b drain (-5.95)
 H metal2 $fs -5.26 -1.6
 H metal2  $qd -5.66 -1.6
 V2 -1.6 $fs
@@ -157,7 +159,7 @@ W metal4 0.8 2.0 -$qd
 H metal2 -$qd 0.8 5.66
 V2 0.8 -$qd
 V3 0.8 -$qd
-# A3: XMF3 source (19.25) -> met4 x 1.6 -> T3a drain (6.25) -> jog at y -2.0 -> met3 x -0.8 -> T3b drain (-6.25)
+# A3: XMF3 source (18.95) -> met4 x 1.6 -> T3a drain (5.95) -> jog at y -2.0 -> met3 x -0.8 -> T3b drain (-5.95)
 H metal2 $fs 1.6 5.26
 H metal2  $qd 1.6 5.66
 V2 1.6 $fs
@@ -172,7 +174,7 @@ H metal2 -$qd -5.66 -0.8
 V2 -0.8 -$qd
 
 # ---------------- B2, B4: gaps beside the centre columns ----------------
-# B2: T2a drain (-21.3, 6.25) -> met3 x -15.0 -> XMF2 source (-19.25); met3 y -12.5 -> x 13.2 -> T2b drain (21.3, -6.25)
+# B2: T2a drain (-21.3, 5.95) -> met3 x -15.0 -> XMF2 source (-18.95); met3 y -12.5 -> x 13.2 -> T2b drain (21.3, -5.95)
 H metal2 $qd -19.86 -15.0
 V2 -15.0 $qd
 W metal3 -15.0 $qd -$fs
@@ -182,7 +184,7 @@ H metal3 -12.5 -15.0 13.2
 W metal3 13.2 -12.5 -$qd
 H metal2 -$qd 13.2 19.86
 V2 13.2 -$qd
-# B4: T4a drain (21.3, 6.25) -> met4 x 15.0 -> XMF4 source (-19.25); met4 y -13.5 -> x -13.2 -> T4b drain (-21.3, -6.25)
+# B4: T4a drain (21.3, 5.95) -> met4 x 15.0 -> XMF4 source (-18.95); met4 y -13.5 -> x -13.2 -> T4b drain (-21.3, -5.95)
 H metal2 $qd 15.0 19.86
 V2 15.0 $qd
 V3 15.0 $qd
@@ -214,15 +216,17 @@ R psubdiff -28.1 -34.2 28.1 -33.8
 R mcon -27.8 -34.085 27.8 -33.915
 
 # ---------------- VDD: rails over the DNW rings' straps, joined at x = +-47 ----------------
-foreach y {22.81 9.81 -9.81 -22.81} { H metal1 $y -47.0 47.0 }
-W metal1 -47.0 22.81 -22.81
-W metal1  47.0 22.81 -22.81
-# upper followers' drains (19.75) rise to the rail on the outer side
+# each rail over the straps of its row's pockets (strap 3.11 um from the row's centre)
+set r1 [expr {19.5+3.11}]; set r0 [expr {6.5+3.11}]
+foreach y [list $r1 $r0 -$r0 -$r1] { H metal1 $y -47.0 47.0 }
+W metal1 -47.0 $r1 -$r1
+W metal1  47.0 $r1 -$r1
+# upper followers' drains (20.05) rise to the rail on the outer side
 foreach {cx s} {-9.1 -1 9.1 1} {
     set x [expr {$cx+$s*(3.84+0.55)}]
     H metal2 $fd $x [expr {$cx-$s*3.36}]
-    W metal2 $x $fd 22.81
-    V1 $x 22.81
+    W metal2 $x $fd $r1
+    V1 $x $r1
 }
 
 # ---------------- core gates: met1 tracks in the channel, bias R at its ends ----------------
@@ -301,7 +305,7 @@ set pins [list \
     EPH metal2 -4.76 24.0   EPL metal2 -4.76 -24.0  ENH metal2 4.76 24.0  ENL metal2 4.76 -24.0 \
     TPH metal1 -2.0 0.6     TPL metal1 -35.0 2.2    TNH metal1 -6.0 -0.6  TNL metal1 -35.0 -0.6 \
     VFH metal1 0.0 30.65    VFL metal1 0.0 -30.65   VGH metal1 17.0 0.0   VGL metal1 -45.5 0.0 \
-    Z metal2 0.0 -14.0      VDD metal1 0.0 22.81    VSS metal1 0.0 -34.0]
+    Z metal2 0.0 -14.0      VDD metal1 0.0 22.61    VSS metal1 0.0 -34.0]
 set i 0
 foreach {p layer x y} $pins {
     incr i

@@ -27,8 +27,8 @@
 * Deep n-well junctions: Magic extracts no pw2dn/ps2dn diode, so none is written here. Those on
 * ports (Z, VSS pockets to VDD, every DNW to the substrate) are in corr_top.spice; those on the
 * follower sources A1, A3, B2, B4 are in the project's own extraction. Drawn pockets
-* (build/layout/corr_mult.pockets): core halves p-well 25.9 um2 / 20.5 um, DNW 51.2 um2 /
-* 28.7 um; followers p-well 43.2 um2 / 28.2 um, DNW 76.4 um2 / 36.4 um.
+* (build/layout/corr_mult.pockets): core halves p-well 22.6 um2 / 19.2 um, DNW 46.6 um2 /
+* 27.5 um; followers p-well 38.3 um2 / 26.9 um, DNW 70.3 um2 / 35.1 um.
 
 .subckt corr_mult EPH EPL ENH ENL TPH TPL TNH TNL VFH VFL VGH VGL Z VDD VSS
 

@@ -71,10 +71,10 @@ CWB7 B7 VSS 10f       $ estimate: B7 from the switch to the bank
 CWO  OUT VSS 10f      $ estimate: OUT route
 
 * ---- deep n-well junctions of pockets on ports, kit less Magic (estimates, see the header) ----
-* corr_mult: the four core-half pockets of XMT1 and XMT3 (body Z), p-well 25.88 um2, 20.50 um each
-CJZ  Z  VDD 47.1f     $ estimate: 4 x (0.159 x 25.88 + 0.374 x 20.50) fF
+* corr_mult: the four core-half pockets of XMT1 and XMT3 (body Z), p-well 22.59 um2, 19.22 um each
+CJZ  Z  VDD 43.1f     $ estimate: 4 x (0.159 x 22.59 + 0.374 x 19.22) fF
 * corr_mult: pw2dn of its VSS pockets (XMT2, XMT4 halves, eight dummies) and ps2dn of all twenty
-CJMS VSS VDD 583f     $ estimate: 164 fF pw2dn + 419 fF ps2dn
+CJMS VSS VDD 557f     $ estimate: 151 fF pw2dn + 406 fF ps2dn
 * corr_sw: the switch pocket, p-well (body) at VREF, 203.71 um2, 66.54 um; DNW 457.90 um2, 88.10 um
 CJSR VREF VDD 57.3f   $ estimate: 0.159 x 203.71 + 0.374 x 66.54 fF
 CJSS VSS VDD 34.2f    $ estimate: ps2dn 0.0376 x 457.90 + 0.817 x 88.10 less 0.120 x 457.90 fF
