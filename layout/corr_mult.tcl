@@ -14,9 +14,9 @@
 # anti-phase ones kept apart; TPH and TNH end in their bias resistors laid along the channel,
 # TPL and TNL in resistors beyond the left dummies; follower gates go straight to resistors
 # above and below their rows. Source met1 covers the source end of its strips, drain met1 the
-# other end (40% each), contacts 60% of each strip, bars 0.55 um either side of the row:
-# A1 to Z 3.8 fF and B2 to VSS 7.6 fF in Magic's extraction, against 6.3 and 9.7 with centred
-# metal on 45% and bars 0.5 um apart. Metal: met1 gates and rails, met2 source/drain bars
+# other end (40% each), contacts 40% of each strip, bars 0.55 um either side of the row:
+# A1 to Z 3.3 fF and B2 to VSS 7.2 fF in Magic's extraction, against 6.3 and 9.7 with centred
+# metal on 45%, full contacts and bars 0.5 um apart. Metal: met1 gates and rails, met2 source/drain bars
 # and Z, met3/met4 A and B routes.
 
 set cell corr_mult
@@ -59,7 +59,7 @@ proc pocket {name body nf cx cy gs sy rs} {
     # face each other across a strip gap
     set vs [expr {$sy > 0 ? "+40" : "-40"}]; set vd [expr {$sy > 0 ? "-40" : "+40"}]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 2 l 0.15 nf $nf guard 1 \
-        diffcov 60 viasrc $vs viadrn $vd
+        diffcov 40 viasrc $vs viadrn $vd
     select cell $name
     move to [fm [expr {$cx-$xs-0.835}]] [fm [expr {$cy-2.05}]]
     select clear
