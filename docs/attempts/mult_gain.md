@@ -89,3 +89,144 @@ meant by "A_m as the corr_mult bench measures it"); redefining the figure to the
 would meet them by a change of measurement, not of circuit, so the rows stay open as they are.
 The locked response row, computed by the model from the loaded gain within +0.1 to +0.8% of
 the transistors, is what A_m serves.
+
+## 4. The stack current, the followers' density and the follower pockets
+
+Two kinds of runs. Hand runs on copies of multam's deck at one corner (signoff's header for that
+corner, the project's extraction of corr_mult edited as each row says, corr_bias edited where
+said; one ngspice thread each), and signoff runs of the redrawn cell. Figures are A_m in /V.
+
+### Where A_m goes
+
+An .op of multam's circuit at tt (extraction of commit 8cb2182) reads, for an upper follower and
+its core:
+
+| corner | follower I_D | follower g_m | g_m / I_D | core g_ds (triode) | core V_GS - V_th | core V_DS |
+|---|---|---|---|---|---|---|
+| tt | 187 uA | 3.39 mS | 18.1 /V | 3.70 mS | 95.6 mV | 42.7 mV |
+| ff_hot | 254 uA | 3.80 mS | 15.0 /V | 3.18 mS | 121.5 mV | 65.6 mV |
+
+The follower drives the core's triode conductance, so it passes only
+g_f = g_m,f / (g_m,f + g_ds,f + g_ds,core) = 0.46 of the echo at tt, and at low frequency
+A_m = 2 g_f / V_ov times the coupling. The core's g_ds / I_D = (V_ov - V_DS0) / (V_DS0 (V_ov -
+V_DS0 / 2)) is fixed by the triode margin, and the follower's g_m / I_D is already moderate
+inversion (weak inversion would give about 28 /V at tt): neither moves with the stack current.
+The same circuit at lower carriers reads 8.77 /V at 1 GHz and 8.44 /V at 2 GHz against 7.25 /V
+at 4.35 GHz: the rest is the pole at A1, A3, B2, B4.
+
+Removing capacitors from the extraction at tt (hand runs, extraction of commit 8cb2182):
+
+| removed | tt |
+|---|---|
+| nothing | 7.25 |
+| the pocket junctions added by layout/pex.py | 7.59 |
+| Magic's capacitors from A1..B4 to VDD | 7.47 |
+| Magic's capacitors from A1..B4 to Z | 7.38 |
+| all Magic's capacitors on A1..B4 but the follower's gate-source | 7.81 |
+| all of them and the junctions | 8.13 |
+| 5 fF from each of A1, A3 (-5 fF to VDD) | 7.31 |
+| 5 fF from each of B2, B4 | 7.31 |
+| 5 fF from each of the four | 7.36 (ff_hot 5.95) |
+| 10 fF from each of the four | 7.47 (ff_hot 6.02) |
+
+About 0.3% of A_m a femtofarad on all four nodes at tt, 0.26% at ff_hot.
+
+### 4a. The stack current
+
+Every transistor of the extraction scaled by s (w, nf, junction areas and perimeters), the
+follower pocket junctions by s, the wiring kept, the bias unchanged, so the replica's current
+density and so V_ov and V_DS0 stay (vds0_mv 43.46 at tt in every row):
+
+| s | tt | ff_hot | stack current tt | pin shunt tt | term S11 tt |
+|---|---|---|---|---|---|
+| 1 (extraction of 8cb2182) | 7.25 | 5.87 | 0.37 mA | 152 fF | -19.3 dB |
+| 1.5 | 7.29 | 5.87 | 0.56 mA | 193 fF | -17.3 dB |
+| 2 | 7.22 | 5.79 | 0.75 mA | 232 fF | -15.8 dB |
+| 1.2 (extraction of 97959e9) | 7.36 | 5.94 | 0.45 mA | 169 fF | -18.4 dB |
+| 1 (extraction of 97959e9) | 7.35 | 5.93 | 0.37 mA | 152 fF | -19.3 dB |
+
+Flat: the followers' g_m grows with s, but so do the device capacitances on A1..B4 (most of
+the pole) and the gate load against the fixed 2 pF coupling (at s = 2 it is 18 times the gate
+load, against the architecture's 30). The wiring alone is too small a share for s to win.
+Power, wake-up and the bias loops were not run for this lever, since it gave nothing.
+
+### 4b. The followers' current density
+
+Followers twice as wide (nf 32), the replica follower two w=2 nf=1 units (so the stack current
+stays), R_D (l of XRDL, XRF1, XRF2, XRH1, XRH2) stepped to bring V_DS0 back, tt, extraction of
+commit 8cb2182 with the follower pockets' junctions re-estimated for the wider pocket:
+
+| followers | R_D l (um) | vds0_mv | 1 GHz | 2 GHz | 4.35 GHz |
+|---|---|---|---|---|---|
+| nf 16 (as drawn) | 6.3 | 43.5 | 8.77 | 8.44 | 7.25 |
+| nf 32 | 6.3 | 58.3 | | | 7.54 |
+| nf 32 | 8.0 | 51.8 | | | 7.45 |
+| nf 32 | 9.5 | 46.9 | 9.16 | 8.71 | 7.28 |
+
+With the margin restored, the wider follower gains 4.5% at 1 GHz and nothing at the carrier: its
+larger pocket and gate-source capacitance eat its g_m. The 7.54 of the second row is the triode
+margin spent (V_DS0 up 15 mV), as in tries 1 and 3.
+
+The other way round, a narrower core at the same currents (replica core copy of three by four
+or two by three units, multiplier cores nf 12 or nf 10) raises V_ov and V_DS0 at the same
+margin and lowers the core's g_ds / I_D:
+
+| cores | replica core copy | tt | ff_hot | vds0_mv tt / ff_hot |
+|---|---|---|---|---|
+| nf 16 | 2 x 2 | 7.25 | 5.87 | 43.5 / 66.7 |
+| nf 12 | 3 parallel x 4 series | 7.36 | 5.78 | 53.5 / 79.8 |
+| nf 10 | 2 parallel x 3 series | 7.33 | 5.68 | 59.9 / 88.0 |
+
+ff_hot, where V_DS0 is already 67 mV, loses what tt gains.
+
+### 4c. The follower pockets and the strips, drawn
+
+layout/corr_mult.tcl, three steps, each through `make layout extract` and
+`signoff run signoff/corr_mult.toml -j 2` (DRC and LVS pass at each) and
+`signoff sim signoff/correlator.toml multam --corner C -j 2`:
+
+| commit | change | A1 to VDD / Z, B2 to VSS / Z (fF, Magic) | multam tt / ss_cold / ff_hot | mult_cell tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| 8cb2182 | as before | 12.07 / 6.27, 9.65 / 5.36 | 7.25 / 8.25 / 5.87 | |
+| 97959e9 | source metal on one end of every strip, drain metal on the other, bars 1.1 um apart | 10.03 / 3.79, 7.55 / 3.29 | 7.35 / - / 5.93 | |
+| 5ad2b3c | each p-well on its tap ring's edge, DNW 1.03 um beyond it (follower p-well 43.2 to 38.3 um2, junction added on A1 18.5 to 17.2 fF) | 9.44 / 3.75, 7.64 / 3.24 | 7.385 / 8.424 / 5.961 | 7.400 / 8.442 / 5.973 |
+| 03851c7 | diffusion contacts on 40% of each strip | 9.02 / 3.33, 7.20 / 2.78 | 7.406 / 8.452 / 5.976 | 7.421 / 8.470 / 5.988 |
+
+The contacts on 40% of a 2 um strip leave two or three per strip; Magic extracts no resistance,
+so the source and drain resistance they add (about an ohm a device, against 1/g_m of 295 ohm)
+is in no figure. The core pockets shrank with the followers'; corr_top's CJZ and CJMS follow
+them (43.1 and 557 fF).
+
+On the drawn candidate (commit 03851c7), at tt with 30 mismatch samples: multft read mean
++1.64%, sigma 4.30% (`signoff sim signoff/correlator.toml multft --corner tt --samples 30 -j 2`;
+4.3% is recorded above for this bias), and the locked feedthrough row -10.25% / +13.31% (mean
+-/+ 3 sigma, limit 25%), response_samples 13.88 to 16.61 mV, out_in_range_samples at least
+475 mV (`signoff sim signoff/correlator.toml feedthrough --corner tt --samples 30 -j 2`). The
+capture bench read 15.45 mV at tt and 12.96 mV at ff_hot (response), 1.195 and 1.602 mW. The
+bias, the gate loads and the pins did not change (pin shunt 152 fF, multam term S11 -19.3 dB
+at tt); s11, wake-up, the bias loops and the power-down current were not rerun.
+
+### Where it stands after the fourth try
+
+mult_cell reads 7.42 / 8.47 / 5.99 /V and multam 7.41 / 8.45 / 5.98 /V at tt / ss_cold /
+ff_hot: ff_hot is 0.2 to 0.4% short of 6 /V, tt 1.1 to 1.3% short of 7.5 /V. At the
+sensitivities above that is about 1 to 1.5 fF less on each of A1..B4 for ff_hot and about
+4 fF for tt. What is left on A1 is the follower pocket (17.2 fF of junction added to Magic's
+4.6 fF of overlap), about 4 fF of the two devices' own source and drain metal and about 6 fF of
+routes; on B2 the pocket is 11.4 fF plus 4.6 fF, and the route that joins two core halves on
+opposite corners of the common-centroid quad is about 73 um long.
+
+The step not taken: the followers in 4 um fingers (w=32 nf=8), whose pocket would be 33.6 um2
+and 23.2 um against 38.3 um2 and 26.9 um, about 2.7 fF less on A1, A3 and 2.2 fF on B2, B4
+(estimate from layout/pex.py's formula): about +0.6% at ff_hot, enough for 6 /V, and +0.8% at
+tt, not enough for 7.5 /V. It needs the replica follower in the same 4 um finger (the kit's
+corner offsets follow the shape), so twice the replica current to keep the density (each
+replica 20 uA, corr_bias about 112 uA against its 100 uA budget), and both new shapes through
+the devices bench.
+
+So with the stack current, the followers' density and the pockets, the tt row stays out of
+reach: at low frequency A_m = 2 g_f / V_ov, with g_f = 0.46 set by the triode margin and the
+follower's moderate inversion, neither of which the stack current moves, and the carrier loss
+left is half the follower pockets that the architecture asks for. A follower that carries more
+current than its core (a sink at A1..B4) would raise g_f; it is a change of topology, not
+tried.
