@@ -1,4 +1,4 @@
-* sw_cell: capture time constant and window on-resistance of corr_sw, with corr_bank's C_U at B
+* sw_cell: tau_c, R_S and window on-resistance of corr_sw in short and long range, with corr_bank
 
 *----------------------------------------------------------------
 * include
@@ -35,25 +35,31 @@ VWIN win 0 dc {vdd}
 VEN  en 0 dc {vdd}
 VRST rst 0 dc 0
 VSEL sel 0 dc 0
+* copy 2: the same in long range (SEL high: 8 C_U at B, XRSB bypassed)
+VZS2 zs2 0 pwl(0 {vref} {tstep} {vref} {tstep+10p} {vref+vz})
+RZ2  zs2 z2 {rz}
+VSEL2 sel2 0 dc {vdd}
 
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
 XSW  z b b7 vref win en rst sel vdd vss corr_sw
 XBK  b b7 vss corr_bank
+XSW2 z2 b2 b72 vref win en rst sel2 vdd vss corr_sw
+XBK2 b2 b72 vss corr_bank
 * no amplifier: corr_amp's input (the capture's load at B) would add a little to C at B
 
 *----------------------------------------------------------------
 * probes
 *----------------------------------------------------------------
-* v(b), v(z), v(zs) and the window's far side v(xsw.ns) (labelled in the layout)
+* v(b), v(z), v(zs) and the window's far side v(xsw.ns) (labelled in the layout); copy 2 alike
 
 *----------------------------------------------------------------
 * control
 *----------------------------------------------------------------
 .control
-save v(b) v(z) v(zs) v(xsw.ns)
-tran 5p 40n
+save v(b) v(z) v(zs) v(xsw.ns) v(b2) v(z2) v(zs2) v(xsw2.ns)
+tran 5p 70n
 * measures go to /dev/null: only the figures are printed as "name = number"
 * tau_ns: 63.2% of the Z step reached at B (window open since t = 0)
 meas tran vb0 avg v(b) from=9n to=10n > /dev/null
@@ -67,8 +73,25 @@ meas tran vns1 find v(xsw.ns) at=12n > /dev/null
 meas tran vb1 find v(b) at=12n > /dev/null
 * (R_Z = 150 Ohm, param rz)
 let ron_ohm = (vns1 - vb1)/((vzs1 - vz1)/150)
+* rs_ohm: R_S, from Z to ns over the same current
+let rs_ohm = (vz1 - vns1)/((vzs1 - vz1)/150)
+* long range (copy 2): tau_long_ns, and rs_long_ohm, the path from Z to ns (XRSA + XRSB || XMSN)
+meas tran vb20 avg v(b2) from=9n to=10n > /dev/null
+let vb263 = vb20 + 0.632*0.02
+meas tran t263 when v(b2)=$&vb263 rise=1 td=10n > /dev/null
+let tau_long_ns = (t263 - 10.005n)*1e9
+meas tran vzs2 find v(zs2) at=12n > /dev/null
+meas tran vz2 find v(z2) at=12n > /dev/null
+meas tran vns2 find v(xsw2.ns) at=12n > /dev/null
+meas tran vb2 find v(b2) at=12n > /dev/null
+let rs_long_ohm = (vz2 - vns2)/((vzs2 - vz2)/150)
+let ron_long_ohm = (vns2 - vb2)/((vzs2 - vz2)/150)
 echo "tau_ns = $&tau_ns"
 echo "ron_ohm = $&ron_ohm"
+echo "rs_ohm = $&rs_ohm"
+echo "tau_long_ns = $&tau_long_ns"
+echo "rs_long_ohm = $&rs_long_ohm"
+echo "ron_long_ohm = $&ron_long_ohm"
 .endc
 
 .end

@@ -1,8 +1,9 @@
 # corr_sw: switches of the capture bank (spice/corr_sw.spice), drawn with the kit's generators.
 # Floorplan, top to bottom (um, origin at the reset NMOS):
-#   R_S (res_generic_po, horizontal)
+#   R_S in two parts (res_generic_po, horizontal): Z | XRSA | rsm | XRSB | ns
 #   deep n-well pocket (DNW and ring at VDD):
-#     p-well at VREF: XMRN | XMWN | XMGN | XMHN, guard rings shared (the body taps), VREF rail on top
+#     p-well at VREF: XMRN | XMWN | XMGN | XMHN | XMSN, guard rings shared (the body taps),
+#     VREF rail on top
 #     n-well band:           XMWP | XMGP under XMWN and XMGN (the window TG's halves face each other)
 #   VDD rail (ring taps, PMOS taps)
 #   logic PMOS row (n-well joined to the ring), routing channel, logic NMOS row, VSS rail
@@ -61,10 +62,12 @@ set cR 0.0                      ;# XMRN nf 12 (half width 3.66)
 set cW [expr {$cR + 7.38}]      ;# XMWN nf 14 (4.14)
 set cG [expr {$cW + 7.38}]      ;# XMGN nf 12
 set cH [expr {$cG + 4.5}]       ;# XMHN nf 2  (1.26)
+set cS [expr {$cH + 2.1}]       ;# XMSN nf 2
 place XMRN nfet_01v8_lvt {w 5 l 0.15 nf 12 guard 1} $cR $yN
 place XMWN nfet_01v8_lvt {w 5 l 0.15 nf 14 guard 1} $cW $yN
 place XMGN nfet_01v8_lvt {w 5 l 0.15 nf 12 guard 1} $cG $yN
 place XMHN nfet_01v8_lvt {w 5 l 0.15 nf 2 guard 1} $cH $yN
+place XMSN nfet_01v8_lvt {w 5 l 0.15 nf 2 guard 1} $cS $yN
 
 # window TG PMOS and range TG PMOS (lvt, L = 0.35), rings abutted, in the n-well band
 set yP -7.69
@@ -74,7 +77,7 @@ place XMWP pfet_01v8_lvt {w 5 l 0.35 nf 6 guard 1} $cWP $yP
 place XMGP pfet_01v8_lvt {w 5 l 0.35 nf 12 guard 1} $cGP $yP
 
 # deep n-well with the kit's ring (nwell 0.4 outside, 1.03 inside, n-taps on the edge)
-set dx1 -5.19; set dx2 22.05; set dy1 -11.785; set dy2 5.025
+set dx1 -5.19; set dx2 24.15; set dy1 -11.785; set dy2 5.025
 box [u $dx1] [u $dy1] [u $dx2] [u $dy2]
 sky130::deep_nwell_draw
 # n-well band of the PMOS inside the pocket, joined to the ring: the p-well is the rest
@@ -119,6 +122,11 @@ foreach x [pstrips $cWP 6 0] { V1 $x $yPD }
 strap $yPD [expr {$cWP-2.05}] [expr {$cWP+2.05}]
 foreach x [pstrips $cGP 12 0] { V1 $x $yPD }
 strap $yPD [expr {$cGP-3.97}] [expr {$cGP+3.97}]
+# XMSN: ns on its odd strip (U), rsm on the even ones (D)
+set xSN $cS; set xSM 20.7
+STK $xSN $yU
+foreach x [nstrips $cS 2 0] { V1 $x $yD }
+strap $yD [expr {$xSM-0.2}] [expr {$cS+0.64}]
 
 # ---- gate bars (m1) over the generators' gate contacts ----
 # nfet: odd fingers contacted on top, even ones below; pfet (L 0.35): every finger both ends
@@ -141,12 +149,13 @@ nbars $cR 12 $yN
 nbars $cW 14 $yN
 nbars $cG 12 $yN
 nbars $cH 2 $yN 18.34 {}
+nbars $cS 2 $yN {} 22.28
 pbars $cWP 6 $yP
 pbars $cGP 12 $yP 19.26
 
 # ---- VREF: m1 rail on the shared top tap side, tied to the reset source strap ----
-R m1 -3.6 3.14 20.5 3.43
-cut mcon -3.45 3.2 20.3 3.37
+R m1 -3.6 3.14 22.45 3.43
+cut mcon -3.45 3.2 22.25 3.37
 M2V -3.45 [expr {$yD-0.25}] 3.43
 R m2 -3.6 [expr {$yD-0.25}] -3.3 [expr {$yD+0.25}]
 V1 -3.45 3.285
@@ -158,18 +167,37 @@ set xB 9.88; set xNS 5.7; set xB7 16.5
 M3V $xB $yPU $yU;   V2 $xB $yU;  V2 $xB $yPU
 M3V $xB7 $yPD $yD;  V2 $xB7 $yD; V2 $xB7 $yPD
 
-# ================= R_S above the pocket =================
+# ================= R_S above the pocket: XRSA (Z side) and XRSB (ns side) =================
+# rs_l, rs_k as in spice/corr_sw.spice; contacts 1.075 um in from each generated cell's ends
+set rs_l 21.4; set rs_k 0.3
+set lA [expr {round($rs_l*$rs_k/0.01)*0.01}]
+set lB [expr {round(($rs_l-$lA)/0.01)*0.01}]
 set yRS 6.8
-set cRS 8.43
-place XRS res_generic_po {w 2 l 21.4 guard 0} $cRS $yRS 1
-set xRl [expr {$cRS - 11.775}]; set xRr [expr {$cRS + 11.775}]
-# ns: both window halves to R_S's left terminal
+set xRe 24.5                          ;# right end of the row
+set cB [expr {$xRe - ($lB+4.3)/2}]
+set cA [expr {$xRe - ($lB+4.3) - 0.5 - ($lA+4.3)/2}]
+place XRSB res_generic_po [list w 2 l $lB guard 0] $cB $yRS 1
+place XRSA res_generic_po [list w 2 l $lA guard 0] $cA $yRS 1
+set xZ  [expr {$cA - $lA/2 - 1.075}]
+set xMa [expr {$cA + $lA/2 + 1.075}]
+set xMb [expr {$cB - $lB/2 - 1.075}]
+set xNr [expr {$cB + $lB/2 + 1.075}]
+# ns: both window halves and XMSN to XRSB's right terminal
 M3V $xNS $yPD $yRS; V2 $xNS $yD; V2 $xNS $yPD
-M3H $yRS $xRl $xNS
-R m1 [expr {$xRl-0.6}] [expr {$yRS-0.6}] [expr {$xRl+0.6}] [expr {$yRS+0.6}]
-STK $xRl $yRS
-# Z: right terminal
-R m1 [expr {$xRr-0.9}] [expr {$yRS-0.9}] [expr {$xRr+0.9}] [expr {$yRS+0.9}]
+M3V $xSN $yU $yRS
+M3H $yRS $xNS $xNr
+R m1 [expr {$xNr-0.6}] [expr {$yRS-0.6}] [expr {$xNr+0.6}] [expr {$yRS+0.6}]
+STK $xNr $yRS
+# rsm: the two parts joined on m1, down on m2 over the pocket's top to XMSN (m3)
+set yM 4.5
+R m1 [expr {$xMa-0.6}] [expr {$yRS-0.6}] [expr {$xMb+0.6}] [expr {$yRS+0.6}]
+V1 $xMa $yRS
+M2V $xMa $yM $yRS
+R m2 [expr {$xMa-0.13}] [expr {$yM-0.15}] $xSM [expr {$yM+0.15}]
+V2 $xSM $yM
+M3V $xSM $yD $yM; V2 $xSM $yD
+# Z: left terminal
+R m1 [expr {$xZ-0.9}] [expr {$yRS-0.9}] [expr {$xZ+0.9}] [expr {$yRS+0.9}]
 
 # ================= VDD rail: pocket ring, PMOS rings, logic PMOS rings =================
 set yLPt -12.3
@@ -300,6 +328,13 @@ STK 7.7 [expr {$yPb+0.015}] h; STK 7.7 $yPt h
 up IS2 14.5 -10.2 $yNt
 STK 14.5 $yNb h; STK 14.5 $yNt h
 up IS1 18.5 -9.5 $yNt
+# seld on to XMSN: m2 under the pocket's row, m3 up through the gate contacts
+set ySel -3.35; set xSG 22.12
+V2 14.5 $ySel
+R m2 14.5 [expr {$ySel-0.15}] $xSG [expr {$ySel+0.15}]
+V2 $xSG $ySel
+M3V $xSG $ySel $yNt
+STK $xSG $yNb h; STK $xSG $yNt h
 STK [lindex $PD(IS1) 0] [expr {$yPb+0.015}] h
 STK 18.5 $yNb h; STK 18.5 $yNt h
 
@@ -316,7 +351,7 @@ foreach {col name} {IR1 RST ND2 EN ND1 WIN IS1 SEL} {
 foreach c $::cuts { lassign $c l x1 y1 x2 y2; R $l $x1 $y1 $x2 $y2 }
 
 # ================= ports, in the order of the .subckt line, and inner labels =================
-label_port Z    m1 [expr {$xRr-0.5}] [expr {$yRS-0.5}] [expr {$xRr+0.5}] [expr {$yRS+0.5}]
+label_port Z    m1 [expr {$xZ-0.5}] [expr {$yRS-0.5}] [expr {$xZ+0.5}] [expr {$yRS+0.5}]
 label_port B    m3 [expr {$xB-0.17}] -3.0 [expr {$xB+0.17}] -2.0
 label_port B7   m3 [expr {$xB7-0.17}] -5.0 [expr {$xB7+0.17}] -4.0
 label_port VREF m1 -2.0 3.14 -1.0 3.43
@@ -325,6 +360,7 @@ set x $IN(SEL); label_port SEL m1 [expr {$x-0.145}] $yBot [expr {$x+0.145}] [exp
 label_port VDD  m1 -4.0 -12.71 -3.0 -10.875
 label_port VSS  m2 -4.0 [expr {$yLNb-0.6}] -3.0 [expr {$yLNb+0.5}]
 box [u [expr {$xNS-0.17}]] [u 4.0] [u [expr {$xNS+0.17}]] [u 4.5]; label ns c m3
+box [u 12.0] [u [expr {$yM-0.15}]] [u 12.5] [u [expr {$yM+0.15}]]; label rsm c m2
 
 # ================= pocket file: p-well (body) and DNW, as drawn =================
 set pwx1 [expr {$dx1+1.03}]; set pwx2 [expr {$dx2-1.03}]; set pwy2 [expr {$dy2-1.03}]

@@ -1,5 +1,6 @@
 * corr_sw: switches of the capture bank of OkeStackCorrelator.
 * Z --R_S-- ns --[window TG: WIN.EN.not(RST)]-- B --[range TG: SEL]-- B7
+* R_S = XRSA (Z side) + XRSB (ns side); XRSB bypassed by an NMOS in long range (SEL)
 *                         B --[reset NMOS: RST]-- VREF,   B7 --[hold NMOS: not SEL]-- VREF
 * The switch NMOS are nfet_01v8_lvt in one deep n-well pocket, p-well (body) at VREF: their
 * channels sit near VREF, so no body effect and no junction bias at B. DNW at VDD.
@@ -12,9 +13,18 @@
 * that R_Z (150 Ohm, the multiplier) + R_S + R_on (30 Ohm at tt, sw_cell on the extracted cell)
 * ~ 0.71 kOhm with C_U and the parasitics of B and of the window's far side (~4.9 pF) gives
 * tau_c = 3.5 ns.
-.subckt corr_sw Z B B7 VREF WIN EN RST SEL VDD VSS rs_l=21.4
-* ---- series resistor R_S ----
-XRS  Z ns sky130_fd_pr__res_generic_po w=2 l={rs_l}
+* rs_k: XRSA's share of rs_l, the resistor left in the long range's path.
+.subckt corr_sw Z B B7 VREF WIN EN RST SEL VDD VSS rs_l=21.4 rs_k=0.3
+* ---- series resistor R_S, in two parts ----
+XRSA Z rsm sky130_fd_pr__res_generic_po w=2 l={rs_l*rs_k}
+XRSB rsm ns sky130_fd_pr__res_generic_po w=2 l={rs_l*(1-rs_k)}
+
+* ---- long-range bypass of XRSB: on with SEL ----
+* Long range charges 8 C_U current-limited, so this path sets its gain against short range.
+* rs_k = 0.3 and W = 10: XRSA + XRSB || R_on = 300 Ohm at tt, 370 at ss_cold, 265 at ff_hot
+* (sw_cell, rs_long_ohm); R_on (220 Ohm at tt) follows the corners as long/short asks, which
+* the poly alone does not. P-well at VREF; SEL moves only during RST.
+XMSN rsm seld ns VREF sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- window transmission gate ns-B ----
 * NMOS: R_on ~ 1 / (k' W/L (VDD - VREF - Vt)), estimated 55 Ohm at ss_cold alone (45 Ohm
