@@ -75,8 +75,8 @@ CWO  OUT VSS 10f      $ estimate: OUT route
 CJZ  Z  VDD 43.1f     $ estimate: 4 x (0.159 x 22.59 + 0.374 x 19.22) fF
 * corr_mult: pw2dn of its VSS pockets (XMT2, XMT4 halves, eight dummies) and ps2dn of all twenty
 CJMS VSS VDD 557f     $ estimate: 151 fF pw2dn + 406 fF ps2dn
-* corr_sw: the switch pocket, p-well (body) at VREF, 203.71 um2, 66.54 um; DNW 457.90 um2, 88.10 um
-CJSR VREF VDD 57.3f   $ estimate: 0.159 x 203.71 + 0.374 x 66.54 fF
-CJSS VSS VDD 34.2f    $ estimate: ps2dn 0.0376 x 457.90 + 0.817 x 88.10 less 0.120 x 457.90 fF
+* corr_sw: the switch pocket, p-well (body) at VREF, 220.70 um2, 70.74 um; DNW 493.21 um2, 92.30 um
+CJSR VREF VDD 61.5f   $ estimate: 0.159 x 220.70 + 0.374 x 70.74 fF
+CJSS VSS VDD 34.8f    $ estimate: ps2dn 0.0376 x 493.21 + 0.817 x 92.30 less 0.120 x 493.21 fF
 
 .ends corr_top

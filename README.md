@@ -25,7 +25,7 @@ CLK RANGE PD --> [corr_seq (RTL, d_cosim)] --EN SEL DONE
 | corr_term | spice/corr_term.spice | layout/corr_term.tcl | 50 ohm res_generic_po termination, two 2 pF MIM couplings (two sub-units each) to an upper and a lower gate |
 | corr_mult | spice/corr_mult.spice | layout/corr_mult.tcl | four follower-plus-triode sub-circuits, (I1+I3) stacked on (I2+I4), every NMOS in its own deep n-well; the triode quad common-centroid |
 | corr_bias | spice/corr_bias.spice | schematic | IREF mirror, replicas of the multiplier's halves making VGH, VGL, VFH, VFL in two OTA loops; IBA for the amp |
-| corr_sw | spice/corr_sw.spice | layout/corr_sw.tcl | R_S, the window gate WIN.EN.not(RST), the reset switch to VREF, the range gate B-B7 |
+| corr_sw | spice/corr_sw.spice | layout/corr_sw.tcl | R_S in two parts, the one on the bank side bypassed in long range, the window gate WIN.EN.not(RST), the reset switch to VREF, the range gate B-B7 |
 | corr_bank | spice/corr_bank.spice | layout/corr_bank.tcl | cap_mim_m3_1 units of 2 x 2 sub-units in a ring of dummies: C_U at B, seven C_U and a trim unit at B7 |
 | corr_amp | spice/corr_amp.spice | schematic | NMOS-input two-stage Miller op-amp at a gain of 4, feedback to VREF |
 | corr_top | spice/corr_top.spice | | the IP: the six cells, the sequencer between its bridges, marked estimates of the routes between cells and of the pockets' junctions on ports |
