@@ -52,6 +52,7 @@ def test_table_known_answers_in_either_order(outdir):
     rows = [("response", "ss_hot_lv", "9.5", "mV", "schematic"),
             ("response", "ff_hot_lv", "18.0", "mV", "schematic"),
             ("response", "tt", "20.0", "mV", "schematic"),
+            ("mult_gain_tt", "ss_hot_lv", "7.2", "/V", "schematic"),
             ("quiet_offset", "ss_hot_lv", "-12", "mV", "schematic")]
     for n, order in enumerate((rows, rows[::-1])):
         folder = values(outdir / f"run{n}", order)
@@ -59,6 +60,8 @@ def test_table_known_answers_in_either_order(outdir):
         assert misses == [("correlator", "response", "ss_hot_lv", 9.5)]
         assert any("| response | ff_hot_lv | 18 mV | >= 10 | met |" in x for x in lines)
         assert any("| quiet_offset | ss_hot_lv | -12 mV |  | printed |" in x for x in lines)
+        # a row set at tt only is printed, not judged
+        assert any("| mult_gain_tt | ss_hot_lv | 7.2 /V | >= 7.5 | printed |" in x for x in lines)
         assert not any("| tt |" in x for x in lines)
 
 

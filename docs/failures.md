@@ -217,3 +217,84 @@ entry; the whole runs are in the README's results.
 31. **Icarus's $isunknown on a concatenation.** Seen: the logic bench's reference model read
     unknown everywhere: Icarus 13 returned 1 for $isunknown({a, b, c}) with every bit known.
     Fix: the bench tests one bit at a time (bench/logic/).
+
+## Repairs of the third review
+
+Figures from `signoff sim signoff/correlator.toml BENCH --corner C` on the state named in each
+entry; the whole run is in the README's results.
+
+32. **The bias replicas' core devices were outside the kit's model at ff.** Seen: nfet_01v8_lvt
+    w=4 nf=2 l=0.15 (corr_bias XTLA, XTLB, XTHA, XTHB) stops ngspice at ff with "Fatal: Pclm =
+    -0.075508 is not positive" when the deck runs without signoff's ng_nomodcheck and without
+    ngbehavior=hsa; with hsa (signoff's setting) the kit bins the device by its finger width and
+    accepts it. Cause: outside hsa mode the bin is chosen by the total width (4 um) while the
+    finger is 2 um wide, and the bin's size terms make Pclm negative. Fix: each replica core is
+    two by two separate w=2 nf=1 units; the command bench devices gives every device shape of the
+    simulated netlists an .op in both modes without ng_nomodcheck (own row devices_refused, 0 at
+    every corner; 1 on the old replicas). The ff_hot figures moved little (signoff sim at commit
+    8cb2182 against the CI run of c66b068): response 12.72 -> 12.74 mV, A_m 5.86 -> 5.87 /V,
+    V_Z0 - VREF 8.07 -> 8.38 mV, long versus short +3.62 -> +3.58%, power-down 1.018 -> 1.018 uA,
+    model agreement +0.08 -> +0.08%, the bias loops 77.0 and 80.0 -> 77.0 and 80.2 deg. The units'
+    V_T sits about 7 mV under the cores' w=32 nf=16 at ff_hot and 7 mV over them at ss_cold (the
+    kit's corner offset scales with the instance's total width); corr_bias says so.
+33. **The window closed past the response's peak.** Seen: closing the window 1.45 ns earlier read
+    20.6 mV against 15.1 mV at tt (review M7). Cause: B charges toward Z through R_Z + R_S with
+    tau_c of about 3.5 ns and follows Z back to V_Z0 once the envelope has passed. Fix: the
+    model's optimum at tt, 1.6 ns before the old close (1.5 ns at ss_cold, 1.7 ns at ff_hot), so
+    the window closes 1.3 ns before the envelope ends (3.98 ns wide): capture 20.67 mV at tt
+    (15.15 before); the bench window prints the response's change for shifts of the close.
+34. **Long versus short fell out at the optimum close.** Seen: long_vs_short -16.8% at tt
+    (longrange; the model gave -18.5 / -15.3 / -21.4% at tt, ss_cold, ff_hot). Cause: a long-range
+    pulse charges 8 C_U through R_Z + R_S + R_on with tau of about 29 ns and deposits
+    current-limited charge, while the short range at the optimum close holds the peak of its own
+    RC response; the long range's own best close lies near the same place (model), so no choice
+    of close balances the two, and C_long stays 8 C_short. Fix: in long range only, the ns-side
+    70% of R_S is bypassed by an NMOS (lvt, w=10, gate SEL buffered): the path is 300 / 370 /
+    265 ohm at tt / ss_cold / ff_hot and long_vs_short +1.26 / +4.00 / -4.41% (sw_cell and
+    longrange on the extracted switch); the short range is unchanged (tau_c 3.50 / 4.37 / 2.88
+    ns). Cost: each later window leaks more of the held result back toward Z, so the long range's
+    pulse weights rise 3.7 times from the first to the last (2.5 before) and the shifted 8-chip
+    code's sidelobe is -20.1% at tt (-14.8% before), stated in the datasheet. The model measures
+    the long range's path on its own (sw_g with SEL high).
+35. **The sequencer's count stayed unknown after a power-on clear with no event.** Seen: in
+    Icarus, with PD or RST held high from time zero by a declaration's initial value and no CLK
+    edge before RST fell, the count and DONE stayed x, and EN was x from RST's fall through every
+    later edge (reset test: 326 unknown bits, six copies with no window). Cause: the flops cleared
+    on posedge clr, and a continuous assignment makes no event at time zero. Fix: clr comes from
+    always_comb, which runs once at time zero, so the level reaches the flops as an edge; the
+    reset test starts copies with PD, RST or both high from time zero and a clock that starts
+    after the first RST (logic: failures 0, unknowns 0).
+36. **The model's window was only the measured one.** Seen: a 16.3 ns window with 15 ns
+    envelopes, model 7.77 mV against the transistors' 15.52 mV (-50%, model bench records at
+    tt). Cause: g(t) mapped time onto sw_g's 5.58 ns record, so a window wider than about 10.8 ns
+    read the closing edge's "off" in its middle. Fix: g(t) is the measured opening edge, the
+    middle value held, then the closing edge at the new close; the model's range is stated and
+    refused outside (row model_wide_window).
+37. **The model refused the capture's new placement.** Seen: "placement: the echo's envelope
+    runs from 101 to 105.3 ns, outside the window 100 to 104 ns" (model, every corner). Cause:
+    the range of entry 36 asked for the envelopes inside the window, and the optimum close now
+    lies 1.3 ns before their end. Fix: an envelope may run on up to 1.5 ns past the close, the
+    placement that the bench compares with the transistors (error_pct +2.25 / +1.25 / +2.15%).
+38. **The README's first command failed on a fresh clone.** Seen: `make demo` stopped at the
+    capture with "layout of corr_term: there is no file build/layout/corr_term.gds". Cause: the
+    capture target built `all` only, while the rows run the drawn cells' views. Fix: the capture
+    target builds the layouts and extractions; .ci/run starts with `make demo` on its clone (a
+    fresh clone with an empty HOME printed response_mv = 20.665 at tt).
+39. **The followers' own metal and pockets loaded A1 to B4.** Seen: A1 carried 12.1 fF to VDD and
+    6.3 fF to Z in Magic's extraction, 5.2 fF of it the follower's and core's strips facing each
+    other and 5.2 fF the p-well's overlap, and the junction added 18.5 fF; mult_cell read 5.87 /V
+    at ff_hot. Cause: source and drain metal centred on every strip with the bars 0.5 um apart,
+    and the p-well and DNW 0.12 to 0.2 um beyond the tap ring. Fix: source and drain metal at
+    opposite ends of the strips, contacts on 40% of each strip, the p-well on the ring's edge
+    and the DNW following it: A1 9.0 and 3.3 fF with a 17.2 fF junction; mult_cell 7.42 / 8.47 /
+    5.99 /V (signoff run signoff/corr_mult.toml at commit 03851c7). Still open by 1.1% at tt and
+    0.2% at ff_hot (docs/attempts/mult_gain.md, the fourth try).
+40. **The triode cores leave triode at the template's peaks.** Seen: the least V_DSAT - |V_DS|
+    of each core over a carrier period at the stated amplitudes is -3 to -10 mV at every corner
+    on the extracted multiplier (multam; -16 to -19 mV on the schematic at ss_cold), upper and
+    lower cores alike. Cause: BSIM's V_DSAT under velocity saturation lies below the square-law
+    V_ov that the architecture's V_DS0 <= V_ov - 0.1 V assumed, and the template also raises V_DS
+    through the follower. Not mended: the gain per volt of template falls smoothly with the
+    template's amplitude through and past the exit (entry's figures in spice/corr_mult.spice),
+    and the model fits that compression; the own rows triode_i1 to i4 hold the cores at -20 mV or
+    better.

@@ -21,3 +21,23 @@ signoff/pending.
 | L3 | Shunt capacitance per pin has no row | own row pin_shunt on multam.shunt_ff (<= 350 fF) at every corner, on the extracted terminations (the bench's bottom-plate estimate removed); corr_term.toml prints shunt_ff beside its S11 row | built on the extracted terminations |
 | L4 | The response over mismatch is not run | the feedthrough transient's anti-phase capture gives response_mv per sample; own row response_samples (>= 10 mV in each of 30 samples at tt) | built |
 | L5 | S11 of a descending sweep refused with a false message | meas.extract.s11_db sorts the sweep by frequency, refuses a frequency given twice and a band not covered, in either order; pytest test_s11_either_order_of_the_sweep_gives_one_figure, test_s11_repeated_frequency_raises, test_s11_descending_sweep_short_of_the_band_raises | fixed |
+| M1 | Bias replicas outside their model at ff | corr_bias's replica cores built from separate w=2 nf=1 units (the w=4 nf=2 devices were refused outside ngspice's hsa mode, docs/failures.md 32); command bench devices (meas/devices.py) gives every kit device shape of the simulated netlists (signoff's netlist of the run, spice/, bench/) one .op without ng_nomodcheck, with signoff's settings and in ngspice's own mode; own row devices_refused (<= 0) at every corner; pytest tests/test_devices.py; the ff_hot figures rerun (failures 32) | fixed |
+| M2 | Headroom at ss_cold not shown | multam prints VDD - VGH, each line's shunt PMOS margin, the two bias loops' errors and each triode core's least V_DSAT - \|V_DS\| over a carrier period; layout/pex.py names the merged transistors after the schematic (XMT1..4), tested in tests/test_pex.py; own rows triode_i1..i4 (>= -20 mV, reasoned in spice/corr_mult.spice) and loop_upper, loop_lower (within 15 mV, reasoned in spice/corr_bias.spice); stretch rows vgh_room, drive_* | built; every core leaves triode by a few mV at the template's peaks (failures 40), within its bar |
+| M3 | A_m's own rows open | the fourth try (stack current, followers' density, pockets and strips redrawn) in docs/attempts/mult_gain.md with its analysis; multam, mult_cell; feedthrough rerun over 30 samples | open in signoff/pending: about 1% short at tt and 0.3% at ff_hot (failures 39) |
+| M4 | The IP is not a drawn macro | not built here | open (signoff/pending drawn/corr_amp, drawn/corr_bias, macro/corr_core) |
+| M5 | A row computed from constants | wake_read_before_reset reads RST's rises from the wake-up records and each capture's readout (meas/post.py read_margin); pytest test_read_margin_comes_from_the_record, test_post_wakeup_from_records | fixed |
+| M6 | The sequencer's power-on in RTL simulation | the count's clear from always_comb (rtl/corr_seq.sv); the reset test's eight copies start with PD, RST or both high from time zero with no event and a late clock (locked rows logic_reset, logic_bench); the flow bench proves the routed netlist equal to the RTL and runs the logic bench on it; tests/faults/seq_sync_release.patch rebased (failures 35) | fixed |
+| M7 | The window closes past the response's peak; unequal pulse weights | the window closes at the model's optimum at tt (meas/timing.py, failures 33); bench window prints the response's change for -1, -0.3, +0.3, +1 ns shifts of the close at every corner (stretch rows close_*), which confirms the optimum on transistors; command bench weights prints the eight pulse weights and the shifted 8-chip code's sidelobe (stretch rows pulse_weight_1..8, code_sidelobe); long versus short mended in corr_sw (failures 34); the datasheet states the timing and the weights | fixed |
+| M8 | The model's window is only the measured one | g(t) from the measured edges for any width; the model's range stated in docs/model.md and refused outside; the model bench's wide-window capture (own row model_wide_window, within 10%); tests in tests/test_model.py (failures 36, 37) | fixed |
+| M9 | The README's first command fails on a fresh clone | the capture target builds the layouts and extractions; .ci/run starts with `make demo` on its clean clone (failures 38) | fixed |
+| M10 | The crossings were never run | `make crossings` (meas/crossings.py, tests/test_crossings.py) runs each block's shortest bench, the response, S11 and the long range once at five crossings, configurations generated under build/crossings; the table is docs/crossings.md | run; its misses are listed in signoff/pending (crossing/*) |
+| M11 | Project files name issues | not done here | open (style pass) |
+| M12 | Block benches with stand-ins for their neighbours | not done here | open |
+| M13 | The specification's style and review table | not done here | open (doc/design_review.rst) |
+| P4 | The A_m try on model-refused replicas | the replica units and the device check landed first (commit 8cb2182); the try started from them | fixed |
+| P5 | V_DSAT cannot be probed by name on an extraction | layout/pex.py --schematic names merged devices after the schematic | fixed |
+| P6 | The logic fault's patch and the RTL repair touch the same lines | tests/faults/seq_sync_release.patch rebased with the repair; caught by logic_bench | fixed |
+| P9 | The crossings sized as every combination | five named crossings only, configurations generated under build/, iref_ua following the res corner | fixed |
+| P10 | The crossings run while the sizes move | the crossings ran after the A_m try, the window's close and the long range's mend were joined | fixed |
+| P1, P2, P3 | Drawing corr_amp and corr_bias and the macro: the loop benches' break points, the route estimates, the estimates' comparison | not done here | open, with M4 |
+| P7, P8, P11 | The style pass, term_cell's neighbour, the documents' move | not done here | open, with M11 to M13 |
