@@ -24,6 +24,8 @@ EXTRACTED = "extracted (core drawn; amp and bias schematic)"
 VIEWS = {
     "capture": EXTRACTED, "feedthrough": EXTRACTED, "s11": EXTRACTED, "wakeup": EXTRACTED,
     "pdcurrent": EXTRACTED, "longrange": EXTRACTED, "linearity": EXTRACTED, "b2b": EXTRACTED,
+    "window": EXTRACTED, "weights": EXTRACTED,
+    "devices": "every device shape of the netlists, one .op each",
     "multam": "extracted (corr_mult, corr_term); corr_bias schematic",
     "swreset": "extracted (corr_sw, corr_bank); corr_amp schematic",
     "amploop": "schematic (corr_amp)",

@@ -35,25 +35,21 @@ def preamble(title, stimulus):
     ]) + "\n"
 
 
-def capture_control(stem):
-    """Probes and control section of a top-level capture transient, its record stem.txt."""
-    return CAPTURE_CONTROL.replace("STEM", stem)
-
-
-CAPTURE_CONTROL = """.save v(out) v(win) v(rst) v(xdut.en)
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran 10p $&tstop 0 1n
-let out = v(out)
-let win = v(win)
-let en = v(xdut.en)
-let rst = v(rst)
-wrdata STEM.txt out win en rst
-.endc
-.end
-"""
+def capture_control(stem, inner=()):
+    """Probes and control section of a top-level capture transient: OUT, WIN, RST, EN and the
+    inner nets of corr_top named in inner (b, z, ...), written to its record stem.txt."""
+    nets = ["out", "win", "rst", "en", *inner]
+    probe = {"out": "v(out)", "win": "v(win)", "rst": "v(rst)", "en": "v(xdut.en)"}
+    probe.update({n: f"v(xdut.{n})" for n in inner})
+    return "\n".join([
+        "*---------------------------------------------------------------- probes",
+        ".save " + " ".join(probe[n] for n in nets),
+        "*---------------------------------------------------------------- control",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+        "tran 10p $&tstop 0 1n",
+        *[f"let {n} = {probe[n]}" for n in nets],
+        f"wrdata {stem}.txt {' '.join(nets)}",
+        ".endc", ".end"]) + "\n"
 
 
 def _run(rundir, stem):

@@ -49,24 +49,6 @@ WIDE_LATE = WIDE_WIDTH - timing.WIDTH                 # ns
 WIDE_PLAN = [Capture("wide_in", 0, "short", 1.0, 1.0, shift=WIDE_LATE),
              Capture("wide_anti", 3, "short", -1.0, 1.0, shift=WIDE_LATE)]
 
-CAPTURE_CONTROL = """*---------------------------------------------------------------- probes
-.save v(out) v(win) v(rst) v(xdut.en) v(xdut.b) v(xdut.z)
-*---------------------------------------------------------------- control
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran 10p $&tstop 0 1n
-let out = v(out)
-let win = v(win)
-let en = v(xdut.en)
-let rst = v(rst)
-let b = v(xdut.b)
-let z = v(xdut.z)
-wrdata capture.txt out win en rst b z
-.endc
-.end
-"""
 
 NOISE_NOTE = ("# noise_*: estimates from .noise (inputs quiet, the window's path on, the reset on,"
               " the amp at its input's bank), taken through the capture's windowed transfer;"
@@ -82,7 +64,7 @@ def capture_deck(rundir, plan=PLAN, stem="capture", base=timing.BASE, late=0.0):
         stimulus.deck_sources(plan, f"model bench: {', '.join(c.name for c in plan)}",
                               base=base, late=late))
     return (runner.preamble(f"model bench: whole-circuit capture {stem}", f"{stem}.inc")
-            + CAPTURE_CONTROL.replace("capture.txt", f"{stem}.txt"))
+            + runner.capture_control(stem, ("b", "z")))
 
 
 def make_decks(rundir):

@@ -37,7 +37,9 @@ path (R_S and the window gate, conductance g(t) with its measured edges) joins Z
 The window's g(t) is built from sw_g's record, taken in a window as wide as the capture's: the
 opening edge up to that window's middle, the conductance there held for as long as the window
 needs, and the closing edge, moved to the window's close. For the capture's own window this is
-the record itself; a narrower window has the held middle cut out.
+the record itself; a narrower window has the held middle cut out. In long range corr_sw
+bypasses most of R_S, so sw_g takes a second record with SEL high, and every long-range capture
+uses it in place of the first.
 
 As the window opens the channel takes q_open from B; as it closes, B steps by the quiet copy's
 close step plus k_close (V_B - V_B,quiet); B then holds with the leakage I_L0 + g_L V_B; the
@@ -56,7 +58,7 @@ same nets of the block that owns them:
 | K(f), kappa_T | mult_f4090 ... mult_f4610 | four copies, echo at 0, 180, -90, +90 degrees; mean current into the hold over 8 periods; Z into a window path held at its far end |
 | c (compression) | mult_f4350, mult_f4350_a50, _a25, _a10 | K at 100, 50, 25, 10 mV of template, least squares |
 | A_m with Z held (printed only) | mult_f4350 | two more copies, Z itself held (multam's definition) |
-| g(t), R_S, R_on | sw_g | Z and B held 10 mV apart in two copies, WIN from 50 ohm with 200 ps edges; the difference of the currents; other widths from its edges and its middle value |
+| g(t), R_S, R_on | sw_g | Z and B held 10 mV apart in two copies, WIN from 50 ohm with 200 ps edges; the difference of the currents; other widths from its edges and its middle value; two more copies with SEL high give the long range's g(t) |
 | C_B, C_long, Z side, channel | sw_c | ramps of 1e6 V/s at B (range off, on) and at Z (window closed, open) |
 | g_R, I_L0, g_L | sw_c | .op: range gate on, B at VREF +/- 10 mV; window closed, B at VREF +/- 10 mV |
 | pedestals, q_open, k_close | sw_p | a quiet capture (Z at VREF behind 175 ohm): steps at RST's fall, the opening, the close; a 40 ns window with Z at VREF +/- 10 mV: the close step against V_B |
