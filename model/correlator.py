@@ -52,7 +52,7 @@ K_BOLTZMANN = 1.380649e-23
 
 # the model's range (docs/model.md); check_inputs, check_placement and width_range refuse a
 # prediction outside it
-ECHO_MAX = 0.100        # V at the pin: the linearity record's widest echo (model +3.8%)
+ECHO_MAX = 0.100        # V at the pin: the linearity record's widest echo (model +5.9%)
 BAND_SHARE_MAX = 0.05   # of the echo-template product outside the fitted carriers
 BELOW_FIT_MAX = 0.01    # of the product drawn with the template below its lowest fitted amplitude
 EDGE_TOL = 1e-3         # g(t) within this of its middle value: the edge has settled

@@ -38,14 +38,15 @@ Layouts of the drawn cells (docs/layout_CELL.png, written by `make layout-png`):
 
 ## Results
 
-From .ci/run in a clean clone of commit c66b068 on 2026-12-21, with an empty HOME: 97 tests
-passed; wall time 902 s on 8 cores (correlator 805 s, corr_mult 93 s, corr_bank 46 s, corr_sw
-25 s, corr_term 14 s, side by side; inside correlator's run the model bench took 159, 154 and
-176 s at tt, ss_cold and ff_hot and the flow 195 s); build/signoff/NAME/spec/values.csv of that
-run. Verdicts: SIGNOFF PASS for corr_term, corr_bank and corr_sw; SIGNOFF OPEN for correlator
-and corr_mult, with only the project's own A_m rows open (signoff/pending). The datasheet,
-docs/datasheet.md, has every row with its min, typical and max and the view it ran on, the
-further figures, noise and detection from the model, and the plots.
+From .ci/run in a clean clone of commit 6aa539a on 2026-12-21, with an empty HOME: `make demo`
+printed the response at tt, 155 tests passed; wall time 715 s on 8 cores (correlator 629 s,
+corr_mult 47 s, corr_sw 27 s, corr_bank 25 s, corr_term 8 s, side by side; inside correlator's
+run the model bench took 131, 119 and 130 s at tt, ss_cold and ff_hot and the flow 141 s);
+build/signoff/NAME/spec/values.csv of that run. Verdicts: SIGNOFF PASS for corr_term, corr_bank
+and corr_sw; SIGNOFF OPEN for correlator and corr_mult, with only the project's own A_m rows open
+(signoff/pending). The datasheet, docs/datasheet.md, has every row with its min, typical and max
+and the view it ran on, the further figures, the window's close and the long range's pulse
+weights, noise and detection from the model, and the plots.
 
 "Extracted" means the drawn cells (corr_mult, corr_term, corr_bank, corr_sw) ran as their
 extracted netlists (the project's own for corr_mult and corr_sw: `make extract`) with corr_amp
@@ -55,34 +56,41 @@ the project's, not the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| response: in-phase minus anti-phase, short range | >= 10 mV | 15.15 mV | 15.65 mV | 12.72 mV | extracted |
-| response_typical | >= 10 mV | 15.15 mV | | | extracted |
-| feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -10.02% / +12.83% | | | extracted |
-| s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -18.38 dB | -17.51 dB | -17.77 dB | extracted |
-| wakeup: PD falling to a settled capture | <= 250 ns | | 175 ns | | extracted |
-| pd_current: VDD and VREF in power-down | <= 2 uA | | | 1.018 uA | extracted |
-| long_vs_short: eight pulses against one | within +/-15% | +1.37% | -0.31% | +3.62% | extracted |
+| response: in-phase minus anti-phase, short range | >= 10 mV | 21.06 mV | 20.19 mV | 19.34 mV | extracted |
+| response_typical | >= 10 mV | 21.06 mV | | | extracted |
+| feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -10.94% / +13.05% | | | extracted |
+| s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -18.37 dB | -17.50 dB | -17.76 dB | extracted |
+| wakeup: PD falling to a settled capture | <= 250 ns | | 200 ns | | extracted |
+| pd_current: VDD and VREF in power-down | <= 2 uA | | | 1.015 uA | extracted |
+| long_vs_short: eight pulses against one | within +/-15% | +1.28% | +4.00% | -4.39% | extracted |
 | active_power | <= 4 mW | 1.195 mW | | | extracted |
-| model_agreement: model against the transistors, in-phase minus anti-phase | within +/-10% | +0.79% | +0.25% | +0.08% | model against extracted |
+| model_agreement: model against the transistors, in-phase minus anti-phase | within +/-10% | +2.34% | +1.33% | +2.28% | model against extracted |
 | amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
 | logic_bench, logic_reset: failures and unknown output bits of the sequencer in Icarus | <= 0 each | 0, 0 | | | RTL |
 | flow_violations, flow_setup, flow_hold: stock OpenROAD flow, worst of its slow and fast corners, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 3.97 ns, 0.30 ns | | | routed (sky130hd) |
-| linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.998 | 1.999 | extracted |
-| droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0028% | extracted |
-| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz, Z held | >= 7.5 /V tt, >= 6 /V | 7.25 /V (open) | 8.25 /V | 5.86 /V (open) | extracted |
-| response_samples (own, L4): every one of 30 samples | >= 10 mV | 13.80 to 16.15 mV | | | extracted |
-| out_in_range_samples (own, L1): OUT to the amp's linear range, 5 readouts, 30 samples | >= 0 mV | 521 to 628 mV | | | extracted |
-| out_in_range (own, L1): longrange readouts | >= 0 mV | 600 mV | 581 mV | 664 mV | extracted |
-| quiet offset OUT - VREF (L1, no bar): short range | | -42.3 mV; mean -37.9, sigma 52.4 mV over 30 samples | -11.9 mV | -25.2 mV | extracted |
-| quiet offset, long range (L1, no bar): sigma over 30 samples | | 51.6 mV | | | extracted |
-| pedestal steps at B (L1, no bar): RST's fall / window open / window close / net | | -8.5 / +8.9 / -11.4 / -11.1 mV | -6.8 / +7.5 / -9.4 / -8.6 mV | -10.8 / +10.6 / -12.8 / -13.0 mV | extracted (switch, bank) |
-| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 88.4, 71.3 deg | 81.6, 73.0 deg | 77.0, 80.0 deg | schematic bias, extracted load |
-| bias_overshoot (own, L2): worst line | <= 10% | 3.9% | 6.4% | 2.1% | schematic bias, extracted load |
+| linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 1.999 | 1.999 | 1.999 | extracted |
+| droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0027% | extracted |
+| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz, Z held | >= 7.5 /V tt, >= 6 /V | 7.41 /V (open) | 8.45 /V | 5.98 /V (open) | extracted |
+| model_wide_window (own): the model in a 14.7 ns window with 15 ns envelopes | within +/-10% | -2.21% | -1.85% | -3.62% | model against extracted |
+| devices_refused (own): device shapes the kit's model refuses | <= 0 | 0 | 0 | 0 | every shape of the netlists |
+| triode_i1 to i4 (own): least V_DSAT - \|V_DS\| of a core over a carrier period, worst core | >= -20 mV | -8.5 mV | -11.2 mV | -7.3 mV | extracted |
+| loop_upper, loop_lower (own): the bias loops' errors | within +/-15 mV | -1.3, -1.9 mV | -1.9, -9.0 mV | -0.3, +5.9 mV | schematic bias, extracted load |
+| close_m0p3, close_p0p3 (no bar): the response's change for the close 0.3 ns earlier, later | | -3.2%, -1.3% | -3.7%, -0.2% | -2.3%, -2.7% | extracted |
+| pulse_weight_1 .. 8 (no bar): the long range's pulse weights, first and last | | 1.27, 4.69 mV | 1.56, 4.01 mV | 0.85, 4.64 mV | extracted |
+| code_sidelobe (no bar): 8-chip code against its echo one PRF late | | -20.1% | -15.2% | -24.6% | extracted |
+| response_samples (own, L4): every one of 30 samples | >= 10 mV | 18.80 to 23.00 mV | | | extracted |
+| out_in_range_samples (own, L1): OUT to the amp's linear range, 5 readouts, 30 samples | >= 0 mV | 471 to 625 mV | | | extracted |
+| out_in_range (own, L1): longrange readouts | >= 0 mV | 598 mV | 578 mV | 658 mV | extracted |
+| quiet offset OUT - VREF (L1, no bar): short range | | -41.5 mV; mean -33.5, sigma 43.1 mV over 30 samples | -14.6 mV | -27.8 mV | extracted |
+| quiet offset, long range (L1, no bar): sigma over 30 samples | | 49.7 mV | | | extracted |
+| pedestal steps at B (L1, no bar): RST's fall / window open / window close / net | | -8.5 / +9.1 / -11.4 / -10.8 mV | -6.8 / +7.9 / -9.3 / -8.2 mV | -10.8 / +10.5 / -12.7 / -13.0 mV | extracted (switch, bank) |
+| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 88.4, 71.3 deg | 81.1, 72.5 deg | 77.0, 80.2 deg | schematic bias, extracted load |
+| bias_overshoot (own, L2): worst line | <= 10% | 3.9% | 6.5% | 2.1% | schematic bias, extracted load |
 | pin_shunt (own, L3) | <= 350 fF | 152 fF | 150 fF | 154 fF | extracted |
-| bank_ratio (own, R2): long over short at B | 8 +/- 1% | 8.014 | 7.967 | 8.011 | extracted |
+| bank_ratio (own, R2): long over short at B | 8 +/- 1% | 8.013 | 7.967 | 8.011 | extracted |
 | windows_short, windows_long (own) | 1, 8 | 1, 8 | 1, 8 | 1, 8 | extracted |
-| back_to_back (own) | within +/-1% | | -0.0068% | | extracted |
-| wake_read_before_reset (own) | >= 1 ns | | 79.42 ns | | plan |
+| back_to_back (own) | within +/-1% | | -0.0064% | | extracted |
+| wake_read_before_reset (own): RST's rises read from the wake-up records | >= 1 ns | | 81.02 ns | | extracted |
 | seq (own): windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | | RTL (d_cosim) |
 
 The drawn cells alone (signoff/CELL.toml, kind analog: DRC in KLayout and Magic, LVS and
@@ -90,10 +98,16 @@ extraction passed for each; figures from their extracted netlists in the same ru
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
-| corr_mult | mult_gain: A_m at the pins, through corr_term and corr_bias | >= 6 /V | 7.27 /V | 8.27 /V | 5.87 /V (open) | 6205 um2 |
+| corr_mult | mult_gain: A_m at the pins, through corr_term and corr_bias | >= 6 /V | 7.42 /V | 8.47 /V | 5.99 /V (open) | 6205 um2 |
 | corr_term | term_s11: one pin, gate loads 55 fF | <= -10 dB | -19.19 dB | -17.54 dB | -18.93 dB | 2850 um2 |
 | corr_bank | bank_ratio: (C_B + C_B7) / C_B, bank alone | 8.337 +/- 1% | 8.318 | 8.320 | 8.315 | 28292 um2 |
-| corr_sw | tau_c with the bank, R_Z 150 ohm | 2.8 to 5 ns | 3.49 ns | 4.36 ns | 2.88 ns | 990 um2 |
+| corr_sw | tau_c with the bank, R_Z 150 ohm | 2.8 to 5 ns | 3.50 ns | 4.37 ns | 2.88 ns | 1079 um2 |
+
+The crossings of the specification's ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, the
+passives against the transistors, slow at 1.71 V and 85 C) ran once outside CI (`make
+crossings`, docs/crossings.md): every row held but A_m's own rows (5.99 /V at ff, 1.71 V, 85 C),
+bias_overshoot (12.97%) and bank_ratio (7.914) at ss, 1.71 V, 0 C with res and cap low, each
+listed in signoff/pending; the least response there is 15.46 mV (ss, 1.71 V, 85 C).
 
 Planted faults, each caught in that run: tests/faults/amp_miller_cap.patch (corr_amp's Miller
 capacitor a decade small; amp_phase_margin fails), tests/faults/bias_reference_finger.patch
@@ -105,9 +119,10 @@ released through a flop on CLK; logic_bench fails) and tests/faults/mult_body_co
 The model (model/, docs/model.md) takes its parameters at each corner from block simulations of
 the same netlists and predicts the capture's response; its records too long for CI (linearity
 sweep, detection over code-modulated trains, noise spectra) are make targets whose results are in
-docs/model_records.md. In short, at tt: one capture's noise at OUT 1.36 mV rms (an estimate from
-.noise, mostly corr_bias's bias lines, docs/failures.md 29); Pd = 0.5 at Pfa = 1e-3 for an echo
-of 586 uV (127-chip code) and 279 uV (1023-chip code).
+docs/model_records.md. In short, at tt (make model-records at commit 232be37): one capture's
+noise at OUT 1.17 mV rms (an estimate from .noise, mostly corr_bias's bias lines,
+docs/failures.md 29); Pd = 0.5 at Pfa = 1e-3 for an echo of 428 uV (127-chip code) and 203 uV
+(1023-chip code).
 
 Known limits of the extraction: Magic counts every MIM about 4.4% high (metal4 over metal3
 under the MIM taken as wiring, docs/failures.md 25), and extracts the deep n-well pockets as
@@ -123,7 +138,8 @@ On a fresh machine of this kind (ngspice with d_cosim, Icarus, Magic, Netgen, KL
 with its flow scripts in FLOW_HOME, Yosys, the sky130A kit under PDK_ROOT and the `signoff`
 command on PATH), from the repository's root:
 
-    make demo        # .venv from requirements.txt, builds, then a short-range capture at tt:
+    make demo        # .venv from requirements.txt, builds the RTL, stimuli, layouts and
+                     # extractions, then a short-range capture at tt:
                      # prints response_mv, power_mw and windows_short
     make layout      # the drawn cells' views from layout/*.tcl (build/layout, never committed)
     make extract     # the project's own extractions of corr_mult and corr_sw (build/extracted)
@@ -131,6 +147,8 @@ command on PATH), from the repository's root:
     make flow        # the sequencer through the stock OpenROAD flow on sky130hd (build/flow):
                      # prints violations and the slack of the slow and fast corners
     make model-records  # the model's long records at tt (docs/model_records.md, plots)
+    make crossings   # each block's shortest bench once at the crossings of the ranges,
+                     # outside CI (docs/crossings.md; configurations under build/crossings)
     make plots       # the datasheet's capture, S11 and wake-up plots from a signoff run's
                      # records (RUN=build/signoff/correlator by default)
     make touchstone  # one .s1p a pin and a corner from that run's S11 records (build/touchstone)
@@ -152,18 +170,21 @@ signoff/correlator.limits.toml is an equal copy of the specification's locked li
 
 - spice/: the cells and corr_top; rtl/: the sequencer and its d_cosim wrapper
 - layout/: one Magic Tcl script a drawn cell; pex.py, the project's own extraction (parallel
-  fingers merged, the pockets' junctions that Magic leaves out); png.py, the layout pictures
+  fingers merged and named after the schematic, the pockets' junctions that Magic leaves out);
+  png.py, the layout pictures
 - bench/: the benches (plain ngspice decks) and bench/fixture.sp, the host around corr_top;
   bench/logic/: the sequencer's Icarus benches (self-checking bench, its reference model, the
   power-on run), run by meas/logic.py
 - flow/: the command bench `flow` (flow.py), the ORFS configuration and the SDC of corr_seq
 - meas/: capture timing and plans, the stimulus writer, record reading and the extraction of
-  the figures, the command benches for S11, wake-up and the logic, the datasheet's plots and
-  table (plots.py, datasheet.py); tests/: the pytest cases of meas/, model/ and layout/
+  the figures, the command benches for S11, wake-up, the long range's pulse weights, the
+  device shapes' model check and the logic, the crossings (crossings.py), the datasheet's plots
+  and table (plots.py, datasheet.py); tests/: the pytest cases of meas/, model/ and layout/
 - model/: the behavioural model (the equations, its block decks, detection over code-modulated
   trains) and the command bench `model`; docs/model.md
 - signoff/: the configurations, the locked limits' copy, the drawn cells' shared corners
   (corners.part.toml) and the pending list
 - tests/faults/: the planted faults, each a patch that signoff applies to a copy
 - docs/: the datasheet (datasheet.md), the model (model.md, model_records.md), review table,
-  design failures, the tries of docs/attempts/, the plots and layout pictures
+  design failures, the crossings (crossings.md), the tries of docs/attempts/, the plots and
+  layout pictures

@@ -242,7 +242,10 @@ entry; the whole run is in the README's results.
     tau_c of about 3.5 ns and follows Z back to V_Z0 once the envelope has passed. Fix: the
     model's optimum at tt, 1.6 ns before the old close (1.5 ns at ss_cold, 1.7 ns at ff_hot), so
     the window closes 1.3 ns before the envelope ends (3.98 ns wide): capture 20.67 mV at tt
-    (15.15 before); the bench window prints the response's change for shifts of the close.
+    (15.15 before); the bench window prints the response's change for shifts of the close. In
+    the CI run of commit 6aa539a the response reads 21.06 / 20.19 / 19.34 mV and both 0.3 ns
+    shifts lower it at every corner; the wake-up now settles at 200 ns at ss_cold (175 before,
+    limit 250), the larger response settling to its 1% one grid step later.
 34. **Long versus short fell out at the optimum close.** Seen: long_vs_short -16.8% at tt
     (longrange; the model gave -18.5 / -15.3 / -21.4% at tt, ss_cold, ff_hot). Cause: a long-range
     pulse charges 8 C_U through R_Z + R_S + R_on with tau of about 29 ns and deposits

@@ -3,7 +3,7 @@
 model/ is a Python model (numpy, scipy) of the correlator, one function a stage of architecture
 section 4, with its parameters fitted at each corner from block simulations alone, and the
 command bench `model` that compares it with the whole circuit on the in-phase minus anti-phase
-response (locked row model_agreement, within +/-10%) and, in a window 16.3 ns wide, on a second
+response (locked row model_agreement, within +/-10%) and, in a window 14.7 ns wide, on a second
 whole-circuit capture (row model_wide_window, within +/-10%).
 
 | File | What it is |
@@ -75,7 +75,7 @@ amplitudes alone.
 | Quantity | Range | Why |
 |---|---|---|
 | Carrier and envelope length | at most 5% of the echo-template product, \|E(f)\| \|T(f)\| summed over frequency, outside the fitted carriers 4.09 to 4.61 GHz | K(f) is measured there only and continued as a line beyond. A triangle at 4.35 GHz: 2.9% at 4.28 ns (the capture), 0.04% at 15 ns; shorter than about 4 ns is refused |
-| Echo amplitude | peak up to 100 mV at the pin | the model is linear in the echo; the linearity record reads +1.4% at 50 mV and +3.8% at 100 mV |
+| Echo amplitude | peak up to 100 mV at the pin | the model is linear in the echo; the linearity record reads +3.1% at 50 mV and +5.9% at 100 mV |
 | Template amplitude | peak up to 100 mV; at most 1% of the product \|e~\| \|t~\| drawn where the template's envelope is below 10 mV | Gamma is fitted at 100, 50, 25 and 10 mV (largest residual 0.24% at tt). Every triangle's flanks pass below 10 mV: at 100 mV peak they carry 0.1% of its product, where Gamma is the fit's quadratic, even in A |
 | Window width | from twice the opening edge of the measured g(t) (to within 0.1% of its middle value; 1.47 ns at tt) to 40 ns | a narrower window would cut into the edge; 40 ns is the widest window of the block decks (sw_p, whose close gives k_close) |
 | Placement | the envelopes of echo and template (above 1% of their peak) start inside the window and end at most 1.5 ns after its close; the window anywhere on the grid that covers it from 1 ns before it opens to 0.5 ns after it closes | the capture's window closes 1.3 ns before its envelopes end, the placement that the bench compares with the transistors; the pedestals and the close's dependence on V_B were measured with Z settled at the close |
@@ -110,41 +110,43 @@ transistors read 15.148 mV.
 
 ## The bench: figures at each corner
 
-`signoff sim signoff/correlator.toml model --corner C` at commit 5a51e9a on 2026-12-21, four
+The model bench of the CI run of commit 6aa539a (`.ci/run` on a clean clone, 2026-12-21), four
 ngspice runs side by side (meas/runner.py), one thread each. The cells run extracted where drawn
 (corr_mult and corr_sw as the project's own extraction, corr_term and corr_bank as Magic's);
-corr_amp and corr_bias are schematics, so signoff labels the rows "schematic".
+corr_amp and corr_bias are schematics, so signoff labels the rows "schematic". The window closes
+1.3 ns before the envelope ends (meas/timing.py).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| error_pct (row model_agreement, +/-10%) | +0.789 | +0.253 | +0.082 |
-| r_model_mv | 15.268 | 15.692 | 12.727 |
-| r_transistors_mv | 15.148 | 15.653 | 12.717 |
-| am_v: Re K at 4.35 GHz, Z into the window path, /V | 7.636 | 8.746 | 6.084 |
-| am_held_v: A_m with Z held (multam's definition), /V | 7.195 | 8.180 | 5.814 |
-| am_phase_deg: arg K at 4.35 GHz | 10.95 | 13.57 | 8.24 |
-| am_fall_pct: A_m(4.61 GHz) / A_m(4.09 GHz) - 1 | -4.16 | -5.07 | -3.44 |
-| am_comp_pct: abs(Gamma(50 mV)) - 1 | +5.38 | +7.61 | +3.76 |
-| gz_ms | 5.755 | 4.956 | 6.629 |
-| gz2_ma_v2 | -29.1 | -28.6 | -26.9 |
-| vz0_mv: V_Z0 - VREF | 1.21 | 9.18 | 8.07 |
-| ft_pct: template-only over in-phase, nominal, no mismatch | 2.15 | 2.69 | 2.31 |
-| cz_ff: all that Z charges in a window besides B | 443 | 419 | 434 |
+| error_pct (row model_agreement, +/-10%) | +2.34 | +1.33 | +2.28 |
+| r_model_mv | 21.551 | 20.458 | 19.778 |
+| r_transistors_mv | 21.059 | 20.190 | 19.337 |
+| wide_error_pct (row model_wide_window, +/-10%) | -2.21 | -1.85 | -3.62 |
+| am_v: Re K at 4.35 GHz, Z into the window path, /V | 7.803 | 8.982 | 6.210 |
+| am_held_v: A_m with Z held (multam's definition), /V | 7.346 | 8.383 | 5.933 |
+| am_phase_deg: arg K at 4.35 GHz | 11.18 | 13.60 | 8.60 |
+| am_fall_pct: A_m(4.61 GHz) / A_m(4.09 GHz) - 1 | -3.80 | -4.61 | -3.14 |
+| am_comp_pct: abs(Gamma(50 mV)) - 1; comp_resid_pct | +4.97; 0.25 | +6.80; 0.39 | +3.65; 0.13 |
+| gz_ms | 5.755 | 5.011 | 6.568 |
+| gz2_ma_v2 | -29.1 | -28.7 | -26.9 |
+| vz0_mv: V_Z0 - VREF | 1.21 | 9.27 | 8.38 |
+| ft_pct: template-only over in-phase, nominal, no mismatch | 1.78 | 2.20 | 2.00 |
+| cz_ff: all that Z charges in a window besides B | 452 | 428 | 442 |
 | cb_pf, clong_pf | 4.947, 39.65 | 5.515, 43.94 | 4.410, 35.33 |
 | rs_ohm, ron_ohm | 530.6, 29.6 | 604.5, 44.0 | 483.3, 24.4 |
-| tau_c_ns: (1/G_Z + R_S + R_on) C_B | 3.63 | 4.69 | 2.90 |
-| k_close_pct | 1.85 | 1.03 | 2.45 |
+| tau_c_ns: (1/G_Z + R_S + R_on) C_B | 3.63 | 4.68 | 2.91 |
+| k_close_pct | 1.82 | 1.02 | 2.42 |
 | ileak_pa (from B at VREF), droop_pct (1 us, long range, model) | -1.80, 1.8e-5 | -1.71, 1.1e-5 | -3.15, 2.1e-3 |
 | amp_gain, amp_f3db_mhz | 3.962, 37.2 | 3.967, 31.3 | 3.949, 40.3 |
-| quiet_model_mv: quiet OUT - VREF, model | -42.7 | -12.1 | -25.2 |
-| noise_uv: one short capture's readout at OUT, rms, from 1 kHz (estimate) | 1357 | 1122 | 1307 |
-| noise_mult_uv, noise_switch_uv, noise_reset_uv, noise_amp_uv | 1279, 100, 25, 443 | 1040, 87, 32, 409 | 1203, 118, 20, 497 |
-| kt_c_uv: kT/C_B through the window, at OUT, for comparison | 27.2 | 34.6 | 21.6 |
-| wall time of the bench | 58 s | 61 s | 57 s |
+| quiet_model_mv: quiet OUT - VREF, model | -42.1 | -14.9 | -27.6 |
+| noise_uv: one short capture's readout at OUT, rms, from 1 kHz (estimate) | 1170 | 939 | 1171 |
+| noise_mult_uv, noise_switch_uv, noise_reset_uv, noise_amp_uv | 1078, 96, 39, 443 | 840, 82, 44, 409 | 1053, 115, 34, 497 |
+| kt_c_uv: kT/C_B through the window, at OUT, for comparison | 42.2 | 48.4 | 37.4 |
+| wall time of the bench | 131 s | 119 s | 130 s |
 
 The quiet offset that the model predicts from the block runs alone matches the capture bench's
-quiet_offset_mv of the clean-clone CI run of commit 28d4c61 (README: -42.3, -11.9, -25.2 mV) within
-0.5 mV at each corner, though the bench does not compare it. The model's nominal feedthrough
+quiet_offset_mv of the same CI run (README: -41.5, -14.6, -27.8 mV) within 0.6 mV at each corner,
+though the bench does not compare it. The model's nominal feedthrough
 (2.2%) is that of the nominal circuit; the row feedthrough is over mismatch, which the model does
 not take.
 
@@ -158,13 +160,15 @@ adjoint of the equations), from 1 kHz. The bench prints this note with its figur
 ## The wide-window check
 
 The bench runs a second whole-circuit capture with 15 ns triangle envelopes in a window as much
-wider than the capture's (16.3 ns with today's timing: the capture's opening, lead and tail from
-meas/timing.py), in-phase then anti-phase, read as much later. WIN comes from a copy of
-bench/fixture.sp with only its width changed. The bench prints wide_error_pct = 100 (R_model /
-R_transistors - 1); the row model_wide_window holds it within +/-10% at every corner.
+wider than the capture's (14.7 ns with the capture's opening, lead and close from
+meas/timing.py), in-phase then anti-phase, read as much later. Its captures carry the widening
+as their close shift (meas/plans.py), so the stimulus writes their windows wide. The bench prints
+wide_error_pct = 100 (R_model / R_transistors - 1); the row model_wide_window holds it within
++/-10% at every corner (figures above).
 
-`signoff sim signoff/correlator.toml model --corner tt -j 2`, on two cores (taskset), at commit
-513c976; the same command at commit b5aa423 for the figures before:
+When it was built, before the window's close moved, `signoff sim signoff/correlator.toml model
+--corner tt -j 2` on two cores (taskset) at commit 513c976 gave, against the same command at
+commit b5aa423:
 
 | Figure at tt | b5aa423 | 513c976 |
 |---|---|---|
@@ -192,23 +196,23 @@ the envelope's fall a little sooner, which a short window hides. Its cause is no
 the linearity sweep (whole-circuit captures at eight echo amplitudes against the model), the
 detection curves (codes 127 and 1023) and the noise spectra. model/records.py writes their
 results, each with its command, commit and date, into docs/model_records.md (generated) and the
-plots docs/plot_linearity.png, docs/plot_detection.png and docs/plot_noise.png. The run of
-commit 5a51e9a on 2026-12-21 took 133 s (the bench at tt, then linearity 44 s, detection 17 s,
-noise 3 s). They were not rerun after the range checks and the 10 mV compression point, which
-move the model's response to the stated echo at tt from 15.268 to 15.258 mV. In short (the tables
-are in docs/model_records.md):
+plots docs/plot_linearity.png, docs/plot_detection.png and docs/plot_noise.png. The run at
+commit 232be37 on 2026-12-21 ran the bench at tt, then linearity in 24 s, detection in 7 s and
+noise in 2 s, with the window at its optimum close. In short (the tables are in
+docs/model_records.md):
 
-- Linearity at tt: the model is within +0.3% to +1.4% of the transistors from 12.5 to 200 mVpp of
-  echo, +2.4% at 300 and +3.8% at 400 mVpp; the ratio of the responses to 100 and 50 mVpp reads
-  1.997 (transistors) and 2.001 (model).
-- Detection at tt: Pd = 0.5 at Pfa = 1e-3 for an echo of 586 uV at the pin with the 127-chip code
-  and 279 uV with the 1023-chip code (0.9: 829 and 395 uV). The host's sum at a code offset of one
+- Linearity at tt: the model is within +1.8% to +3.1% of the transistors from 12.5 to 200 mVpp of
+  echo, +4.2% at 300 and +5.9% at 400 mVpp; the ratio of the responses to 100 and 50 mVpp reads
+  1.996 (transistors) and 2.002 (model).
+- Detection at tt: Pd = 0.5 at Pfa = 1e-3 for an echo of 428 uV at the pin with the 127-chip code
+  and 203 uV with the 1023-chip code (0.9: 605 and 287 uV). The host's sum at a code offset of one
   chip is -0.79% (127) and -0.10% (1023) of that at offset 0: the m-sequence's -1/L, weighted by
-  the eight pulse positions of a long capture (the later pulses count more: 0.47 to 1.70 mV each
-  at 25 mV of echo).
-- Noise at tt: 1.36 mV rms at OUT for one short capture, of which 1.28 mV is the multiplier's
+  the eight pulse positions of a long capture (the later pulses count more: 0.64 to 2.39 mV each
+  at 25 mV of echo, in-phase less template-only; the weights bench reads in-phase minus
+  anti-phase on the transistors, twice as much: 1.27 to 4.69 mV).
+- Noise at tt: 1.17 mV rms at OUT for one short capture, of which 1.08 mV is the multiplier's
   current noise at Z below about 30 MHz; with the multiplier's four bias lines from noiseless
-  sources that part falls to 0.11 mV (total 0.47 mV). The bias lines' noise dominates the
+  sources that part falls to 0.10 mV (total 0.47 mV). The bias lines' noise dominates the
   estimate.
 
 ## How the captures of a train are accumulated (detection)
@@ -235,7 +239,7 @@ readouts (model/detection.py says how); no random draw.
   product, and the model applies K to the echo. A delay common to both paths does not show in
   sine runs either; the hand transient of step 2 above hinted at a lag of some picoseconds in the
   pulse's current.
-- The echo's own nonlinearity: the model is linear in the echo (+3.8% at 400 mVpp, linearity
+- The echo's own nonlinearity: the model is linear in the echo (+5.9% at 400 mVpp, linearity
   record). The template-only term is taken at 4.35 GHz and 100 mV only; it cancels in the response.
 - G_Z's frequency dependence (Y_Z's real part falls about 1% by 100 MHz at tt) and its
   modulation by the template beyond what the window-path load captures.
@@ -247,4 +251,4 @@ readouts (model/detection.py says how); no random draw.
   noise with the template swinging); flicker below 1 kHz (one capture) or below one train's
   length (detection); the amp's noise with a 4.95 pF stand-in at its input.
 - The long range is not compared with the transistors by the bench: the model reads long against
-  short +0.47% at tt (detection record), the row long_vs_short +1.37% (CI run of commit 28d4c61).
+  short -1.01% at tt (detection record), the row long_vs_short +1.28% (CI run of commit 6aa539a).

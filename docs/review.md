@@ -23,7 +23,7 @@ signoff/pending.
 | L5 | S11 of a descending sweep refused with a false message | meas.extract.s11_db sorts the sweep by frequency, refuses a frequency given twice and a band not covered, in either order; pytest test_s11_either_order_of_the_sweep_gives_one_figure, test_s11_repeated_frequency_raises, test_s11_descending_sweep_short_of_the_band_raises | fixed |
 | M1 | Bias replicas outside their model at ff | corr_bias's replica cores built from separate w=2 nf=1 units (the w=4 nf=2 devices were refused outside ngspice's hsa mode, docs/failures.md 32); command bench devices (meas/devices.py) gives every kit device shape of the simulated netlists (signoff's netlist of the run, spice/, bench/) one .op without ng_nomodcheck, with signoff's settings and in ngspice's own mode; own row devices_refused (<= 0) at every corner; pytest tests/test_devices.py; the ff_hot figures rerun (failures 32) | fixed |
 | M2 | Headroom at ss_cold not shown | multam prints VDD - VGH, each line's shunt PMOS margin, the two bias loops' errors and each triode core's least V_DSAT - \|V_DS\| over a carrier period; layout/pex.py names the merged transistors after the schematic (XMT1..4), tested in tests/test_pex.py; own rows triode_i1..i4 (>= -20 mV, reasoned in spice/corr_mult.spice) and loop_upper, loop_lower (within 15 mV, reasoned in spice/corr_bias.spice); stretch rows vgh_room, drive_* | built; every core leaves triode by a few mV at the template's peaks (failures 40), within its bar |
-| M3 | A_m's own rows open | the fourth try (stack current, followers' density, pockets and strips redrawn) in docs/attempts/mult_gain.md with its analysis; multam, mult_cell; feedthrough rerun over 30 samples | open in signoff/pending: about 1% short at tt and 0.3% at ff_hot (failures 39) |
+| M3 | A_m's own rows open | the fourth try (stack current, followers' density, pockets and strips redrawn) in docs/attempts/mult_gain.md with its analysis; multam, mult_cell; feedthrough rerun over 30 samples | open in signoff/pending: 7.41 /V at tt, 5.98 /V at ff_hot (multam; corr_mult 5.99 /V), CI run of commit 6aa539a (failures 39) |
 | M4 | The IP is not a drawn macro | not built here | open (signoff/pending drawn/corr_amp, drawn/corr_bias, macro/corr_core) |
 | M5 | A row computed from constants | wake_read_before_reset reads RST's rises from the wake-up records and each capture's readout (meas/post.py read_margin); pytest test_read_margin_comes_from_the_record, test_post_wakeup_from_records | fixed |
 | M6 | The sequencer's power-on in RTL simulation | the count's clear from always_comb (rtl/corr_seq.sv); the reset test's eight copies start with PD, RST or both high from time zero with no event and a late clock (locked rows logic_reset, logic_bench); the flow bench proves the routed netlist equal to the RTL and runs the logic bench on it; tests/faults/seq_sync_release.patch rebased (failures 35) | fixed |
