@@ -245,7 +245,7 @@ entry; the whole run is in the README's results.
     (15.15 before); the bench window prints the response's change for shifts of the close. In
     the CI run of commit 6aa539a the response reads 21.06 / 20.19 / 19.34 mV and both 0.3 ns
     shifts lower it at every corner; the wake-up now settles at 200 ns at ss_cold (175 before,
-    limit 250), the larger response settling to its 1% one grid step later.
+    limit 250), one 25 ns grid step later; its cause was not examined.
 34. **Long versus short fell out at the optimum close.** Seen: long_vs_short -16.8% at tt
     (longrange; the model gave -18.5 / -15.3 / -21.4% at tt, ss_cold, ff_hot). Cause: a long-range
     pulse charges 8 C_U through R_Z + R_S + R_on with tau of about 29 ns and deposits
