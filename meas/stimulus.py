@@ -4,7 +4,8 @@ The echo and the template are pulses of a triangle envelope of base BASE (ns) ti
 cos(2 pi f (t - t_apex)), peaking at the apex (architecture section 5), written as PWL with a
 vertex every STEP across each pulse only, flat at 0 V between pulses, so that ngspice takes long
 steps there.  The amplitude written is the source EMF: twice the stated pin amplitude at a
-matched 50 ohm pin.  RST, RANGE and PD are PWL sources with 200 ps edges (50 % points on time).
+matched 50 ohm pin.  RST, RANGE, PD and WIN are PWL sources with 200 ps edges (50 % points on
+time), WIN with each window as wide as its capture's close sets; CLK is a PULSE.
 
     python3 -m meas.stimulus OUTDIR      writes OUTDIR/BENCH.inc for every plan of meas.plans
 """
@@ -129,7 +130,7 @@ def deck_sources(plan, title, pd=None, iref_on=1, base=timing.BASE, late=0.0):
     lines += pwl("VRST_S", "rst_s", levels(0, rst), "vdd")
     lines += pwl("VRNG_S", "rng_s", levels(first_rng, rng), "vdd")
     lines += pwl("VPD_S", "pd_s", levels(pd_initial, pd_changes), "vdd")
-    lines += pwl("VWIN_S", "win_s", window_levels(plan, plans.t_stop(plan)), "vdd")
+    lines += pwl("VWIN_S", "win_s", window_levels(plan, plans.t_stop(plan) + late), "vdd")
     lines += clock()
     return "\n".join(lines) + "\n"
 

@@ -11,9 +11,9 @@ PRF = 125.0            # 8 MHz pulse repetition period
 LEAD = 1.0             # window opens this long before the envelope starts
 BASE = 4.28            # triangle envelope base (-10 dB power bandwidth 520 MHz)
 # The window closes before the envelope ends, where the response peaks: B charges toward Z
-# through R_Z + R_S and would follow Z back to V_Z0 for the rest of a longer window.  The
-# model's optimum at tt (1.6 ns before the old close, 0.3 ns after the envelope; 1.5 ns at
-# ss_cold, 1.7 ns at ff_hot) is flat within 1% over +/-0.2 ns.
+# through R_Z + R_S and would follow Z back to V_Z0 for the rest of a longer window.  This is
+# the model's optimum at tt (1.5 ns at ss_cold, 1.7 ns at ff_hot, against 1.6 ns at tt before a
+# close 0.3 ns after the envelope); the bench window shows it on the transistors.
 TAIL = -1.3            # window closes this long after the envelope ends
 WIDTH = LEAD + BASE + TAIL          # 3.98 ns
 F_CARRIER = 4.35e9     # Hz
