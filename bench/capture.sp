@@ -7,6 +7,7 @@ capture: in-phase minus anti-phase output and active power, short range (archite
 *   response_mv   = 1000 (OUT(in) - OUT(anti)) at the readouts, sign kept
 *   power_mw      = mean power from VDD, VREF and IREF, RST to the first readout (-V.I)
 *   windows_short = windows that EN passed in the in-phase capture (must be 1)
+*   vref_*_ua     = |mean I(VREF)| before the first RST, at rest, at the readouts
 * The record also keeps B, the bank node, for the datasheet's capture plot (make plots).
 
 *---------------------------------------------------------------- include

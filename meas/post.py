@@ -54,7 +54,7 @@ def by_name(plan, name):
 def capture(d):
     plan = plans.PLANS["capture"]
     rec = read(d / "capture.txt", TRACES + ("vdd", "vref", "iref", "ivdd", "ivref"))
-    v = readouts(rec, plan)
+    v = checked(rec, plan)
     first = by_name(plan, "in")
     t_rst = timing.rst_fall(first.k) - timing.RST_HIGH
     iref = float(os.environ["SIGNOFF_IREF_UA"]) * 1e-6
@@ -62,11 +62,28 @@ def capture(d):
         "response_mv": 1e3 * (v["in"] - v["anti"]),
         "power_mw": extract.power_mw(rec, t_rst, timing.readout(first.k, first.rng)[1], iref),
         "windows_short": passed(rec, first),
-        # review finding L1: the quiet capture's output offset, and OUT's distance from the
-        # edges of the amplifier's linear range over the three readouts
+        # the quiet capture's output offset, and OUT's distance from the edges of the
+        # amplifier's linear range over the three readouts
         "quiet_offset_mv": 1e3 * (v["quiet"] - _vref()),
         "out_margin_mv": extract.out_margin_mv(v, _vdd()),
+        # VREF's load: before the first RST, at rest after the quiet capture, and at the
+        # in-phase and anti-phase readouts (the larger)
+        "vref_start_ua": vref_load_ua(rec, VREF_START_NS, t_rst - 1.0),
+        "vref_rest_ua": vref_load_ua(rec, *timing.readout(by_name(plan, "quiet").k, "short")),
+        "vref_read_ua": max(vref_load_ua(rec, *timing.readout(c.k, c.rng))
+                            for c in plan if c.name in ("in", "anti")),
     }
+
+
+# the start of the capture bench's transient, left out of VREF's load before the first RST:
+# the operating point's node charges settle there
+VREF_START_NS = 10.0
+
+
+def vref_load_ua(rec, t0_ns, t1_ns):
+    """|mean current between the host's VREF source and the pin| from t0 to t1 (uA)."""
+    return 1e6 * abs(extract.mean_over(rec["time"], rec["ivref"], t0_ns * extract.NS,
+                                       t1_ns * extract.NS))
 
 
 def feedthrough(d):
@@ -141,7 +158,7 @@ def pdcurrent(d):
 def longrange(d):
     plan = plans.PLANS["longrange"]
     rec = read(d / "longrange.txt", TRACES)
-    v = readouts(rec, plan)
+    v = checked(rec, plan)
     short = 1e3 * (v["short_in"] - v["short_anti"])
     r_long = 1e3 * (v["long_in"] - v["long_anti"])
     late = {c.name: extract.readout(rec, c.k, c.rng, extra_ns=c.hold)

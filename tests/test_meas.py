@@ -288,6 +288,50 @@ def test_post_capture_order_of_runs_keeps_the_sign(tmp_path, monkeypatch, capsys
     assert "response_mv = -20" in post_capture(tmp_path, monkeypatch, capsys, 0.93, 0.95)
 
 
+def test_post_capture_vref_load_known_answer(tmp_path, monkeypatch, capsys):
+    post_capture(tmp_path, monkeypatch, capsys, 0.95, 0.93)
+    path = tmp_path / "capture.txt"
+    rec = read(path)
+    t = rec["time"] * 1e9
+    plan = plans.PLANS["capture"]
+    ivref = np.where(t < timing.rst_fall(0) - timing.RST_HIGH, 20e-6, 0.0)
+    for name, i in (("in", 2e-6), ("anti", -3e-6), ("quiet", -0.5e-6)):
+        t0, t1 = timing.readout(post.by_name(plan, name).k, "short")
+        ivref[(t >= t0 - 1.0) & (t <= t1 + 1.0)] = i
+    write(path, [("time", rec["time"]), *[(n, rec[n]) for n in rec if n not in ("time", "scale", "ivref")],
+                 ("ivref", ivref)])
+    figures = post.capture(tmp_path)
+    assert figures["vref_start_ua"] == pytest.approx(20.0)
+    assert figures["vref_rest_ua"] == pytest.approx(0.5)
+    # the larger of the two readouts, whatever its sign
+    assert figures["vref_read_ua"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("bench", ["capture", "longrange"])
+def test_post_refuses_a_second_window_in_the_anti_phase_capture(tmp_path, monkeypatch, capsys,
+                                                                bench):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    monkeypatch.setenv("SIGNOFF_IREF_UA", "10")
+    plan = plans.PLANS[bench]
+    anti = next(c for c in plan if c.name.endswith("anti") and c.rng == "short")
+    reads = {c.name: 0.9 + 0.01 * (c.echo or 0.0) for c in plan}
+    extra = (("vdd", 1.8), ("ivdd", -1e-3), ("vref", 0.9), ("ivref", 0.0), ("iref", 0.7))
+    path = plan_record(tmp_path / f"{bench}.txt", plan, reads, extra=extra)
+    assert post.main(["post", bench, str(tmp_path)]) == 0
+    capsys.readouterr()
+    rec = read(path)
+    t = rec["time"] * 1e9
+    en = rec["en"].copy()
+    t0 = timing.window_open(anti.k + 1)
+    en[(t >= t0 - 10.0) & (t <= t0 + 20.0)] = 1.8
+    write(path, [("time", rec["time"]), *[(n, en if n == "en" else rec[n])
+                                          for n in rec if n not in ("time", "scale")]])
+    assert post.main(["post", bench, str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert " = " not in printed.out and f"capture {anti.name}: EN passed 2 windows" in printed.err
+
+
 def test_post_longrange_known_answers(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     plan = plans.PLANS["longrange"]
