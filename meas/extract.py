@@ -109,6 +109,17 @@ def out_margin_mv(reads, vdd):
     return 1e3 * min(min(v - OUT_HEADROOM, vdd - OUT_HEADROOM - v) for v in reads.values())
 
 
+def span_margin_mv(rec, t0_ns, t1_ns, vdd):
+    """Least distance (mV) of OUT from the amplifier's linear output range over t0 to t1 (every
+    sample in between): negative where OUT leaves it."""
+    t = rec["time"]
+    inside = (t >= t0_ns * NS) & (t <= t1_ns * NS)
+    if not inside.any():
+        raise RecordError(f"no sample of OUT from {t0_ns:g} to {t1_ns:g} ns")
+    out = rec["out"][inside]
+    return 1e3 * min(out.min() - OUT_HEADROOM, vdd - OUT_HEADROOM - out.max())
+
+
 def wake_ns(responses, d_ref=2000.0, tol=0.01, grid=25.0):
     """Least d after which the response stays within tol of its value at d_ref.
 

@@ -107,7 +107,7 @@ def t_stop(plan):
 
 
 def wake_plan(d0, polarity):
-    """Plan of the wake-up transient of class d0 (issue 4, case 1): short captures at d = d0 +
+    """Plan of the wake-up transient of class d0: short captures at d = d0 +
     j * WAKE_SPACING after PD falls, all in-phase (polarity +1) or all anti-phase (-1)."""
     tag = "in" if polarity > 0 else "anti"
     return [Capture(f"{tag}_{int(d)}", k, "short", float(polarity), 1.0)

@@ -136,17 +136,37 @@ def wake_records(d):
     out = {}
     for d0 in timing.WAKE_CLASSES:
         for pol, tag in ((1, "in"), (-1, "anti")):
-            out[d0, tag] = (read(d / f"wake_{int(d0):03d}_{tag}.txt", TRACES),
+            out[d0, tag] = (read(d / f"wake_{int(d0):03d}_{tag}.txt", TRACES + ("ivref",)),
                             plans.wake_plan(d0, pol))
     return out
+
+
+def before_reset(records):
+    """OUT's least margin to the amplifier's range (mV) and the largest |I(VREF)| (uA, mean
+    over the last 20 ns) from PD's fall to the first RST, over the classes whose PD falls
+    before that RST rises."""
+    margins, loads = [], []
+    for (d0, _), (rec, plan) in records.items():
+        t_pd = timing.wake_pd_fall(d0)
+        t_rst = timing.rst_fall(plan[0].k) - timing.RST_HIGH
+        if t_pd < t_rst:
+            margins.append(extract.span_margin_mv(rec, t_pd, t_rst, _vdd()))
+            loads.append(vref_load_ua(rec, t_rst - 20.0, t_rst))
+    if not margins:
+        raise RecordError("no wake-up class lets PD fall before its first RST")
+    return min(margins), max(loads)
 
 
 def wakeup(d):
     records = wake_records(d)
     responses = wake_responses(d, records)
+    margin, load = before_reset(records)
     return {"wake_ns": extract.wake_ns(responses, timing.WAKE_REF, 0.01, timing.WAKE_GRID),
             "settled_mv": responses[timing.WAKE_REF],
-            "read_margin_ns": min(read_margin(rec, plan) for rec, plan in records.values())}
+            "read_margin_ns": min(read_margin(rec, plan) for rec, plan in records.values()),
+            # power-up: OUT and VREF's load once PD has fallen, before the first RST
+            "pre_rst_margin_mv": margin,
+            "vref_pre_rst_ua": load}
 
 
 def pdcurrent(d):

@@ -35,12 +35,14 @@ def preamble(title, stimulus):
     ]) + "\n"
 
 
-def capture_control(stem, inner=()):
-    """Probes and control section of a top-level capture transient: OUT, WIN, RST, EN and the
-    inner nets of corr_top named in inner (b, z, ...), written to its record stem.txt."""
-    nets = ["out", "win", "rst", "en", *inner]
+def capture_control(stem, inner=(), sources=()):
+    """Probes and control section of a top-level capture transient: OUT, WIN, RST, EN, the
+    inner nets of corr_top named in inner (b, z, ...) and the currents of the fixture's sources
+    named in sources (vref, vdd: i(vvref), i(vvdd) as ivref, ivdd), written to stem.txt."""
+    nets = ["out", "win", "rst", "en", *inner, *[f"i{s}" for s in sources]]
     probe = {"out": "v(out)", "win": "v(win)", "rst": "v(rst)", "en": "v(xdut.en)"}
     probe.update({n: f"v(xdut.{n})" for n in inner})
+    probe.update({f"i{s}": f"i(v{s})" for s in sources})
     return "\n".join([
         "*---------------------------------------------------------------- probes",
         ".save " + " ".join(probe[n] for n in nets),

@@ -60,7 +60,7 @@ def readout(k_first, rng, t_first=T_FIRST):
     t0 = window_open(k_next, t_first) + WIDTH + READ_DELAY
     return t0, t0 + READ_SPAN
 
-# Wake-up plan (architecture section 6; issue 4, case 1).  Captures that share a transient are
+# Wake-up plan (architecture section 6).  Captures that share a transient are
 # WAKE_SPACING apart, so that each is read (100 ns after its second window) before the next
 # capture's RST rises.  Every transient captures at windows 3, 6, 9, ... and moves PD's fall:
 # class d0 lets PD fall at window_open(3) - d0, so its captures sit at d = d0 + j WAKE_SPACING.

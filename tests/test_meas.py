@@ -182,7 +182,7 @@ def test_wake_plan_fills_the_grid():
     for d0 in timing.WAKE_CLASSES:
         caps = timing.wake_captures(d0)
         for (d1, k1), (d2, k2) in zip(caps, caps[1:]):
-            # each capture is read before the next capture's RST rises (issue 4, case 1)
+            # each capture is read before the next capture's RST rises
             read_end = timing.readout(k1, "short")[1]
             next_rst_rise = timing.rst_fall(k2) - timing.RST_HIGH
             assert read_end < next_rst_rise
@@ -363,13 +363,34 @@ def test_post_wakeup_from_records(tmp_path, monkeypatch):
             plan = plans.wake_plan(d0, pol)
             reads = {c.name: 0.9 + pol * 0.5e-3 * settling(float(c.name.split("_")[1]))
                      for c in plan}
-            plan_record(tmp_path / f"wake_{int(d0):03d}_{tag}.txt", plan, reads)
+            plan_record(tmp_path / f"wake_{int(d0):03d}_{tag}.txt", plan, reads,
+                        extra=(("ivref", 1e-6 * pol),))
     figures = post.wakeup(tmp_path)
     assert figures["wake_ns"] == 300.0
     # 375 ns spacing: read at window + 125 + WIDTH + 105 ns, next RST rises at window + 315 ns
     # (the record's 0.1 ns step puts RST's 50 % point 0.05 ns early)
     assert figures["read_margin_ns"] == pytest.approx(315.0 - 230.0 - timing.WIDTH - 0.05)
     assert figures["settled_mv"] == pytest.approx(15.0 * (1 - math.exp(-2000 / 60)), rel=1e-9)
+    # OUT at 0.9 V from PD's fall to the first RST: 650 mV inside 0.25 to 1.55 V; 1 uA either way
+    assert figures["pre_rst_margin_mv"] == pytest.approx(650.0)
+    assert figures["vref_pre_rst_ua"] == pytest.approx(1.0)
+    # OUT railed at 1.715 V after PD's fall in the latest class, before its first RST
+    d0 = timing.WAKE_CLASSES[-1]
+    path = tmp_path / f"wake_{int(d0):03d}_in.txt"
+    rec = read(path)
+    t = rec["time"] * 1e9
+    out = rec["out"].copy()
+    out[(t > timing.wake_pd_fall(d0) + 50.0) & (t < timing.wake_pd_fall(d0) + 60.0)] = 1.715
+    write(path, [("time", rec["time"]), *[(n, out if n == "out" else rec[n])
+                                          for n in rec if n not in ("time", "scale")]])
+    assert post.wakeup(tmp_path)["pre_rst_margin_mv"] == pytest.approx(-165.0)
+
+
+def test_span_margin_refuses_an_empty_span():
+    rec = {"time": np.array([0.0, 1e-9]), "out": np.array([0.9, 0.9])}
+    assert extract.span_margin_mv(rec, 0.0, 1.0, 1.8) == pytest.approx(650.0)
+    with pytest.raises(RecordError, match="no sample"):
+        extract.span_margin_mv(rec, 5.0, 6.0, 1.8)
 
 
 def test_read_margin_comes_from_the_record(tmp_path, monkeypatch):

@@ -4,7 +4,7 @@ Each failure met while building the IP: what was seen, its cause and the fix. Fi
 bench and corner that showed them (`signoff sim signoff/correlator.toml BENCH --corner C`, on the
 schematic netlists).
 
-## Issue 2: first cuts at typical
+## First cuts at typical
 
 1. **Kit deep-n-well diodes stop transients and invent current.** Seen: "timestep too small"
    within femtoseconds of every transient of the multiplier and bias (multam, tt), and 47 uA
@@ -121,7 +121,7 @@ schematic netlists).
     scripts refuse a record in which EN did not pass each capture's count of windows
     (tests/test_meas.py: test_post_feedthrough_without_en_prints_no_figure).
 
-## Issue 6: the drawn core, the review of the first landing
+## The drawn core, the review of the first landing
 
 Figures from `signoff sim CONFIG BENCH --corner C` on the state of the day's work named in each
 entry; the whole runs are in the README's results.

@@ -76,7 +76,7 @@ extracted core. The levers left: the follower's pocket (smaller, or the follower
 its source strips face inward), and the stack current (a larger multiplier against the same
 replica), each with its own cost in coupling loss and power.
 
-## What the model adds (issue 7; analysis, not a fourth try)
+## What the model adds (analysis, not a fourth try)
 
 The model bench (model/, docs/model.md) takes the multiplier's gain two ways at each corner:
 am_held_v, with Z held by an ideal source as multam takes it, and am_v, with Z driving the
