@@ -189,25 +189,20 @@ XXQGPD XQG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XVGHPD VGH PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- replica pockets: p-well (anode) to DNW (VDD), DNW to substrate ----
-* pocket 5 um x 4 um (20 um2, 18 um), DNW 7 um x 6 um (42 um2, 26 um); area folded into perim
-* (area=0: see corr_mult.spice for the kit diode's rs round-off): 18 + 20 x 0.746 = 33 um,
-* 26 + 42 x 0.046 = 28 um.
-XDW1 BL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW2 BM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW3 VSS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW4 AH VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW5 HM VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW6 XR VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW7 VGL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDW8 SF VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=33
-XDS1 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS3 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS4 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS5 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS6 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS7 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
-XDS8 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=28
+* pocket 5 um x 4 um (20 um2, 18 um), DNW 7 um x 6 um (42 um2, 26 um), as capacitors: the
+* kit diode's capacitance (tt, 27 C) at each pocket's least reverse bias over the specification's
+* corners, as layout/pex.py adds for corr_mult. The kit's diodes carry rs = 9e-10 ohm um2 over the
+* area (2e10 S here), whose round-off stopped transients, and at area=0 they are open. The
+* junctions' leakage (0.2 nA at ff_hot, the kit diodes' .op) is left out.
+CDW1 BL VDD 9.7f     $ pw2dn, 1.65 V
+CDW2 BM VDD 9.7f     $ pw2dn, 1.65 V
+CDW3 VSS VDD 9.6f    $ pw2dn, 1.71 V
+CDW4 AH VDD 11.2f    $ pw2dn, 0.80 V
+CDW5 HM VDD 11.1f    $ pw2dn, 0.83 V
+CDW6 XR VDD 11.0f    $ pw2dn, 0.85 V
+CDW7 VGL VDD 10.9f   $ pw2dn, 0.90 V
+CDW8 SF VDD 10.9f    $ pw2dn, 0.90 V
+CDS VSS VDD 140f     $ ps2dn of the eight DNW, 8 x 17.5 fF at 1.71 V
 
 * ---- OTA holding XR at VREF through Q: NMOS pair, 5 uA; XR on the output side (Q falls as
 * XR rises: the FVF is non-inverting) ----
