@@ -61,3 +61,17 @@ as ngspice leaves it, and garbled copies that blocks.figures must refuse with a 
 Input of meas/datasheet.py (tests/test_docs_gen.py): datasheet_values.csv, a few rows of a
 signoff run's spec/values.csv in its own form (three corners of response, feedthrough's mean -/+
 3 sigma, three mismatch samples of response_samples), taken from the CI run of commit c66b068.
+
+Records of one mismatch sample of the feedthrough bench in the forms that a signoff run folder
+holds them, read by meas/samples.py (tests/test_samples.py); the logs are cut from the samples
+of a run at ss, 1.71 V, 85 C on commit d2f811d:
+
+| file | what it is |
+|---|---|
+| samples_post_ok.log | the post script's five figures of a sample that ran: read |
+| samples_post_garbled.log | a line of no known form among the figures: a failure |
+| samples_post_missing.log | out_margin_mv left out: a failure |
+| samples_post_nan.log | feedthrough_pct = nan: a failure |
+| samples_run_ok.log | ngspice's lines of a sample that ran (a diode's IKR warning kept) |
+| samples_run_stopped.log | ngspice's lines of sample 26, whose operating point failed: a failure |
+| samples_deck.sp | a deck's head with the seed that signoff sets |
