@@ -127,12 +127,25 @@ def check_summary(rows, log):
 
 
 def values(rundir):
-    """signoff's rows of the run (spec/values.csv): [(row, where, value, unit)]."""
+    """signoff's rows of the run (spec/values.csv) by row and corner: [(row, corner, text,
+    unit)], a row of one figure a sample as its least and greatest over the corner's samples."""
     path = Path(rundir) / "spec" / "values.csv"
     if not path.is_file():
         return []
+    groups = {}
     with path.open() as fh:
-        return [(r["row"], r["where"], r["value"], r["unit"]) for r in csv.DictReader(fh)]
+        for r in csv.DictReader(fh):
+            corner, _, rest = r["where"].partition(" ")
+            each = re.fullmatch(r"sample \d+", rest.strip()) is not None
+            key = (r["row"], corner.rstrip(","))
+            groups.setdefault(key, (each, r["unit"], []))[2].append(float(r["value"]))
+    out = []
+    for (row, corner), (each, unit, vals) in groups.items():
+        n = len(vals)
+        text = (f"{min(vals):.4g} to {max(vals):.4g} over {n} sample{'s' * (n != 1)}" if each
+                else " / ".join(f"{v:.4g}" for v in vals))
+        out.append((row, corner, text, unit))
+    return out
 
 
 def record(rows, rows_values, ran_on, corners=None, note=None):
@@ -164,10 +177,11 @@ figure, or its run folder is missing.
             for c, n, s, _, e in failed) + "\n"
     else:
         text += "None.\n"
-    text += "\n## The rows at each corner (signoff's values.csv)\n\n"
+    text += ("\n## The rows at each corner\n\nFrom signoff's spec/values.csv of the run; "
+             "feedthrough is mean - 3 sigma / mean + 3 sigma.\n\n")
     if rows_values:
-        text += "| Row | Where | Value | Unit |\n|---|---|---|---|\n" + "\n".join(
-            f"| {row} | {where} | {value} | {unit} |" for row, where, value, unit in rows_values
+        text += "| Row | Corner | Value | Unit |\n|---|---|---|---|\n" + "\n".join(
+            f"| {row} | {corner} | {value} | {unit} |" for row, corner, value, unit in rows_values
         ) + "\n"
     else:
         text += "None: signoff measured no row (a sample failed, or the run did not finish).\n"

@@ -90,3 +90,19 @@ def test_main_fails_on_a_failed_sample(tmp_path, monkeypatch):
     assert samples.main(argv) == 0 and "## Failed samples\n\nNone." in out.read_text()
     (tmp_path / "samples.log").unlink()
     assert samples.main(argv) == 1
+
+
+def test_rows_by_corner(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "feedthrough,\"tt, 3sigma of 30 samples\",-9.916,%,schematic\n"
+        "feedthrough,\"tt, 3sigma of 30 samples\",12.696,%,schematic\n"
+        "response_samples,tt sample 1,21.35,mV,schematic\n"
+        "response_samples,tt sample 2,19.04,mV,schematic\n"
+        "response_samples,ff_hot sample 1,18.0,mV,schematic\n")
+    assert samples.values(tmp_path) == [
+        ("feedthrough", "tt", "-9.916 / 12.7", "%"),
+        ("response_samples", "tt", "19.04 to 21.35 over 2 samples", "mV"),
+        ("response_samples", "ff_hot", "18 to 18 over 1 sample", "mV")]
+    assert samples.values(tmp_path / "nothing") == []

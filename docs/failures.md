@@ -301,3 +301,26 @@ entry; the whole run is in the README's results.
     template's amplitude through and past the exit (entry's figures in spice/corr_mult.spice),
     and the model fits that compression; the own rows triode_i1 to i4 hold the cores at -20 mV or
     better.
+
+## Repairs of the fourth review
+
+41. **The bias replica's pocket diodes were open, and a mismatch sample had no operating point.**
+    Seen: at ss, 1.71 V, 85 C (inside the specification's ranges, beyond CI's corners) sample 26
+    of the feedthrough bench's 30 stopped: gmin and source stepping failed, "trouble with
+    xdut.xbias.xcore.xdw1", every node NaN (signoff sim feedthrough on a copy of the
+    configuration with that corner, commit d2f811d); the other 29 needed true gmin stepping.
+    Written with their drawn areas, the kit's diodes gave an operating point and the transient
+    stopped at 0.1 ps ("timestep too small", trouble with node vvref#branch). Cause: the kit's
+    pw2dn and ps2dn carry rs = 9e-10 ohm um2 over the area. At area=0 (entry 1's form) the series
+    conductance is zero: each junction hung on a floating inner node, and none of its
+    capacitance reached the pocket (AC of one such diode: 0 fF), so entry 1's fix kept no
+    capacitance at all. At 20 um2 the conductance is 2e10 S, and its round-off breaks Newton's
+    tolerance on the sources' branch currents, first on VREF's, which carries nA: with abstol
+    raised to 1e-8 the trouble moved to VDD's source, and the same diodes with rs = 0 ran the
+    sample to its end. Fix: the pockets as capacitors, the kit diode's capacitance at tt at each
+    pocket's least reverse bias over the specification's corners (9.6 to 11.2 fF a pocket,
+    17.5 fF each DNW to the substrate), as layout/pex.py adds for corr_mult; their 0.2 nA of
+    leakage at ff_hot is left out (pdcurrent ff_hot 1.0154 uA at commit d2f811d, 1.0151 uA at
+    e6fdc7c). At e6fdc7c the 30 samples at ss, 1.71 V, 85 C all ran (feedthrough -8.57% /
+    +12.70%), and so did the 30 at each CI corner (`make samples` at commit 409f25b,
+    docs/samples.md).
