@@ -324,7 +324,6 @@ entry; the whole run is in the README's results.
     e6fdc7c). At e6fdc7c the 30 samples at ss, 1.71 V, 85 C all ran (feedthrough -8.57% /
     +12.70%), and so did the 30 at each CI corner (`make samples` at commit 409f25b,
     docs/samples.md; feedthrough at tt -9.92% / +12.70%, against -10.94% / +13.05% with the
-    corr_bias of d2f811d). The
-    pockets' capacitance now reaches the replica's nodes: the upper loop's margin fell from
-    71.3 to 69.8 deg at tt (biasloop) and the lines settle in 206.2 ns at ss_cold, not 205.5
-    (biaswake; both at commit b08d24d against its corr_bias of d2f811d).
+    corr_bias of d2f811d). The pockets' capacitance now reaches the replica's nodes: the upper
+    loop's margin fell from 71.3 to 69.8 deg at tt (biasloop) and the lines settle in 206.2 ns
+    at ss_cold, not 205.5 (biaswake; both at commit b08d24d against its corr_bias of d2f811d).
