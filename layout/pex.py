@@ -19,11 +19,11 @@
 
     C_add = (C_A(V) - 0.120 fF/um2) x PW_area + C_P(V) x PW_perim,   body to VDD
     C_A(V) = 0.279 fF/um2 x ((1 + 0.9/PB) / (1 + V/PB))^MJ
-    C_P(V) = 0.374 fF/um  x ((1 + 0.9/PHP) / (1 + V/PHP))^MJSW
+    C_P(V) = 0.297 fF/um  x ((1 + 0.9/PHP) / (1 + V/PHP))^MJSW
 
-   0.279 fF/um2 and 0.374 fF/um are the kit diode's at 0.9 V reverse (its .op,
-   docs/failures.md); PB, MJ, PHP, MJSW its grading (sky130A combined models_diodes.spice,
-   pw2dn: pb 0.58758 x 1.0204, mj 0.63982 x 0.8339, php 0.25 x 1.0204, mjsw 0.80357 x 0.8339).
+   0.279 fF/um2 and 0.297 fF/um are the kit diode's at 0.9 V reverse (an .ac of pw2dn at tt);
+   PB, MJ, PHP, MJSW its grading (sky130A combined models_diodes.spice, pw2dn: pb 0.58758,
+   mj 0.33982, php 0.5348, mjsw 0.23357).
    V is given for each body (--reverse); a body not given takes 0.9 V. Each added capacitor is
    commented with its pocket, sizes and bias. Pockets whose body is a port (Z, VSS, VREF) are
    left to spice/corr_top.spice, where their junctions stand as marked estimates.
@@ -38,11 +38,11 @@ import sys
 from pathlib import Path
 
 PW2DN_AREA = 0.279    # fF/um2, kit pw2dn at 0.9 V reverse
-PW2DN_PERIM = 0.374   # fF/um
+PW2DN_PERIM = 0.297   # fF/um
 MAGIC_PW_DNW = 0.120  # fF/um2, Magic's p-well to deep n-well overlap
 V_REF = 0.9           # V, the reverse bias of the two figures above
-PB, MJ = 0.58758 * 1.0204, 0.63982 * 0.8339
-PHP, MJSW = 0.25 * 1.0204, 0.80357 * 0.8339
+PB, MJ = 0.58758, 0.33982
+PHP, MJSW = 0.5348, 0.23357
 
 
 def pockets(path):

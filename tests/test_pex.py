@@ -19,8 +19,8 @@ def run(pockets):
 
 def test_known_answer_inner_pocket_only():
     text = run(dnw.pockets(CASES / "dnw.pockets"))
-    # at 0.9 V: (0.279 - 0.120) x 40 + 0.374 x 30 = 6.36 + 11.22 = 17.58 fF, A1 to VDD; Z a port
-    assert "Cdnw_XMF1 A1 VDD 17.58f" in text
+    # at 0.9 V: (0.279 - 0.120) x 40 + 0.297 x 30 = 6.36 + 8.91 = 15.27 fF, A1 to VDD; Z a port
+    assert "Cdnw_XMF1 A1 VDD 15.27f" in text
     assert "XMT1" not in text
     assert text.startswith("* corr_mult, extracted by the project")
     assert text.index("Cdnw_XMF1") < text.index(".ends corr_mult")
@@ -52,10 +52,11 @@ def test_main_writes_nothing_on_error(tmp_path):
 
 def test_reverse_bias_lowers_the_junction():
     rows = dnw.pockets(CASES / "dnw.pockets")
-    # at 1.6 V: area 0.279 x (2.501/3.668)^0.5335 = 0.2274, sidewall 0.374 x (4.528/7.272)^0.6701
-    # = 0.2720: (0.2274 - 0.120) x 40 + 0.2720 x 30 = 12.47 fF
+    # at 1.6 V: area 0.279 x (2.532/3.723)^0.3398 = 0.2446, sidewall 0.297 x (2.683/3.992)^0.2336
+    # = 0.2709 (the kit diode's .ac at 1.6 V gives the same): (0.2446 - 0.120) x 40 + 0.2709 x 30
+    # = 13.11 fF
     text = run_rev(rows, {"a1": 1.6})
-    assert "Cdnw_XMF1 A1 VDD 12.47f" in text
+    assert "Cdnw_XMF1 A1 VDD 13.11f" in text
     assert dnw.added_ff(40, 30, 0.8) > dnw.added_ff(40, 30, 0.9) > dnw.added_ff(40, 30, 1.6)
     with pytest.raises(ValueError):
         dnw.reverse_biases("A1")
