@@ -82,21 +82,24 @@ XMPPD NP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * IBA: 10 uA out of the pin
 XMPI IBA NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 
-* ---- lower replica: 10 uA into GLR, R_D, follower copy (diode), core copy (gates on GLR) ----
+* ---- lower replica: 20 uA into GLR, R_D, follower copy (diode), core copy (gates on GLR) ----
+* 1/8 of each multiplier device in its 4 um finger: twice NP's 10 uA, two units of its mirror
 XMPB1 GLR NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
+XMPB2 GLR NP VDD VDD sky130_fd_pr__pfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=16.6
 XGLPD GLR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDL GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
-XFL FLR FLR BL BL sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* core copy: two by two units of the core's own finger (w=2 nf=1), each its own instance so
-* that each draws its own mismatch. The kit's corner offset of V_T scales with the instance's
-* total width, so these units sit about 7 mV under the cores' w=32 nf=16 at ff_hot and about
-* 7 mV over them at ss_cold (equal at tt): the replica's V_ov - V_DS0 tracks the cores' to
-* that much against the 100 mV it keeps. w=4 nf=2 is refused by the model at ff outside
-* ngspice's hsa mode (Pclm < 0).
-XTLA1 BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTLA2 BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTLB1 BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTLB2 BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* R_D / 2 at twice the current: two units of the lines' R_D in parallel
+XRDL1 GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XRDL2 GLR FLR VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+XFL FLR FLR BL BL sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* core copy: two by two units of the core's own finger (w=4 nf=1), each its own instance so
+* that each draws its own mismatch. The kit's corner offset of V_T follows the instance's
+* shape: a diode at equal density reads w=4 nf=1 2.9 mV under w=32 nf=8 at ff_hot and 3.0 mV
+* over it at ss_cold (equal at tt); the 2 um fingers read 6.1 and 6.6 mV. w=4 nf=2 is refused
+* by the model at ff outside ngspice's hsa mode (Pclm < 0).
+XTLA1 BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTLA2 BL GLR BM BM sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTLB1 BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTLB2 BM GLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- OTA holding VGL at GLR through P (the followers' common gate): lvt NMOS pair (input
 * near 0.8 V at ss_cold), 5 uA; VGL on the output side (P falls as VGL rises) ----
@@ -142,7 +145,8 @@ XVFLPD VFL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * ---- VDDH, supply of the upper shunts and of the lower OTA (its lvt loads): opened by PD ----
 XSWH VDDH PD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.5 as=4.6 pd=24 ps=32
 
-* ---- upper replica: FVF copy drives FHR; follower copy (diode), core copy (gates on VGH) ----
+* ---- upper replica: FVF copy drives FHR; follower copy (diode), core copy (gates on VGH),
+* 20 uA sunk at XR ----
 XM1R XQR Q FHR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2R FHR XQR VDDH VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 5 uA sink of the replica FVF: the same four-unit stack as XNQF and XNQG, so that M1R, M1F
@@ -153,12 +157,14 @@ XNQR3 XQR IREF NQR3 VSS sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5 ad=0.29 as=0.29 p
 XNQR4 NQR3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XXQRPD XQR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFHRPD FHR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFH FHR FHR AH AH sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTHA1 AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTHA2 AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTHB1 HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTHB2 HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=2 nf=1 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFH FHR FHR AH AH sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTHA1 AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTHA2 AH VGH HM HM sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTHB1 HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTHB2 HM VGH XR XR sky130_fd_pr__nfet_01v8_lvt w=4 nf=1 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA sink: two units of IREF's mirror
 XMNS1 XR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
+XMNS2 XR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 nf=2 l=0.5 ad=0.3 as=0.58 pd=2.6 ps=4.58
 
 * ---- VFH: FVF copy from Q, 5 uA ----
 XM1F XQF Q VFH VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -8,31 +8,31 @@
 * The gate ports are the gate nodes: each has a res_high_po bias resistor to its bias line, and
 * the MIM couplings of corr_term drive them directly.
 *
-* Sizes (lvt, 2 um fingers, L = 0.15 um, the fingers of the replicas in corr_bias):
-* - triode cores w=32 nf=16: W.L = 4.8 um2 (>= 2 um2 for V_T matching); K = mu Cox W/L sets
-*   G_Z = 2 g_f K (V_ov - V_DS0); multam tt read G_Z = 5.7 mS (R_Z = 175 ohm).
-* - followers w=32 nf=16: same finger as the core and as the replica.
-* - corr_bias copies each half at 1/16 (replica follower w=2 nf=1, core 2 x 2 units w=2 nf=1)
-*   at 10 uA: 0.19 mA a sub-circuit, 0.37 mA from VDD (multam tt). Its R_D puts the follower
-*   gate about 70 mV under the core gate (72 mV ss_cold, 74 mV ff_hot, .op of multam), so V_ov - V_DS0 >= 0.1 V: .op at tt read V_GS - V_th =
-*   0.143 V on the cores with V_DS0 = 41 mV.
+* Sizes (lvt, 4 um fingers, L = 0.15 um, the fingers of the replicas in corr_bias):
+* - triode cores w=32 nf=8: W.L = 4.8 um2 (>= 2 um2 for V_T matching); K = mu Cox W/L sets
+*   G_Z = 2 g_f K (V_ov - V_DS0); multam tt read G_Z = 5.75 mS (R_Z = 174 ohm).
+* - followers w=32 nf=8: same finger as the core and as the replica. 4 um fingers rather than
+*   2 um: a smaller pocket on A1..B4 (docs/attempts/mult_gain.md, fifth try).
+* - corr_bias copies each device at 1/8 (replica follower w=4 nf=1, core 2 x 2 units w=4 nf=1)
+*   at 20 uA: 0.19 mA a sub-circuit, 0.37 mA from VDD (multam tt). Its R_D puts the follower
+*   gate 10 uA x R_D (68 mV at tt) under the core gate, so V_ov - V_DS0 stays near 0.1 V;
+*   multam read V_DS0 = 42 / 33 / 59 mV at tt / ss_cold / ff_hot.
 * - bias resistors 3.1 kohm (res_high_po w=0.35 l=2.4): with C_C = 2 pF the gate corner is
 *   26 MHz, far below the pulse's 4.09 GHz lower edge; tau = 6 ns. At 4.35 GHz the resistor
 *   shunts the gate by 12 fF of quadrature admittance next to the 2 pF coupling.
-* Junction areas: 2 um fingers, 9 diffusion strips of 2 um x 0.5 um a side (estimate; the
-* extraction gives each finger's own).
-* Drawn (layout/corr_mult.tcl): each triode core as two halves w=16 nf=8 on diagonals of a
+* Junction areas: a rough estimate; the extraction gives each finger's own.
+* Drawn (layout/corr_mult.tcl): each triode core as two halves w=16 nf=4 on diagonals of a
 * 2 x 4 common-centroid array, each half, each follower and each dummy in its own DNW pocket;
 * LVS merges the halves' parallel fingers into the single devices below.
 * Deep n-well junctions: Magic extracts no pw2dn/ps2dn diode, so none is written here. Those on
 * ports (Z, VSS pockets to VDD, every DNW to the substrate) are in corr_top.spice; those on the
 * follower sources A1, A3, B2, B4 are in the project's own extraction. Drawn pockets
-* (build/layout/corr_mult.pockets): core halves p-well 22.6 um2 / 19.2 um, DNW 46.6 um2 /
-* 27.5 um; followers p-well 38.3 um2 / 26.9 um, DNW 70.3 um2 / 35.1 um.
+* (build/layout/corr_mult.pockets): core halves p-well 21.9 um2 / 19.4 um, DNW 46.1 um2 /
+* 27.6 um; followers p-well 33.6 um2 / 23.2 um, DNW 61.8 um2 / 31.5 um.
 
 * Triode margin (own rows triode_i1 .. i4, bench multam): at the template's peaks every core
-* leaves triode by a few mV (least V_DSAT - |V_DS| -3 to -10 mV over the corners). The bar is
-* -20 mV: the gain per volt of template then falls smoothly with the template's amplitude
+* leaves triode by a few mV (least V_DSAT - |V_DS| -1 to -14 mV over the corners, multam). The
+* bar is -20 mV: the gain per volt of template then falls smoothly with the template's amplitude
 * (multam at ss_cold with 80, 100, 120 and 140 mV templates: 8.77, 8.25, 7.70, 7.15 /V, the
 * cores at +3, -10, -20, -29 mV), with no step where a core saturates, and the model fits that
 * compression from runs at the stated amplitudes. Deeper than -20 mV the cores sit where the
@@ -41,19 +41,19 @@
 
 * ---- upper half (VDD to Z): I1 and I3 ----
 * I1: follower EPH, core TPH
-XMF1 VDD EPH A1 A1 sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
-XMT1 A1 TPH Z Z sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
+XMF1 VDD EPH A1 A1 sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
+XMT1 A1 TPH Z Z sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
 * I3: follower ENH, core TNH
-XMF3 VDD ENH A3 A3 sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
-XMT3 A3 TNH Z Z sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
+XMF3 VDD ENH A3 A3 sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
+XMT3 A3 TNH Z Z sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
 
 * ---- lower half (Z to VSS): I2 and I4 ----
 * I2: follower EPL, core TNL
-XMF2 Z EPL B2 B2 sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
-XMT2 B2 TNL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
+XMF2 Z EPL B2 B2 sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
+XMT2 B2 TNL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
 * I4: follower ENL, core TPL
-XMF4 Z ENL B4 B4 sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
-XMT4 B4 TPL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=16 l=0.15 ad=9 as=9 pd=18 ps=18
+XMF4 Z ENL B4 B4 sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
+XMT4 B4 TPL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 nf=8 l=0.15 ad=9 as=9 pd=18 ps=18
 
 * ---- gate bias resistors, 3.1 kohm each, body on VSS ----
 XRB1 EPH VFH VSS sky130_fd_pr__res_high_po w=0.35 l=2.4

@@ -71,10 +71,10 @@ CWB7 B7 VSS 10f       $ estimate: B7 from the switch to the bank
 CWO  OUT VSS 10f      $ estimate: OUT route
 
 * ---- deep n-well junctions of pockets on ports, kit less Magic (estimates, see the header) ----
-* corr_mult: the four core-half pockets of XMT1 and XMT3 (body Z), p-well 22.59 um2, 19.22 um each
-CJZ  Z  VDD 43.1f     $ estimate: 4 x (0.159 x 22.59 + 0.374 x 19.22) fF
+* corr_mult: the four core-half pockets of XMT1 and XMT3 (body Z), p-well 21.90 um2, 19.38 um each
+CJZ  Z  VDD 42.9f     $ estimate: 4 x (0.159 x 21.90 + 0.374 x 19.38) fF
 * corr_mult: pw2dn of its VSS pockets (XMT2, XMT4 halves, eight dummies) and ps2dn of all twenty
-CJMS VSS VDD 557f     $ estimate: 151 fF pw2dn + 406 fF ps2dn
+CJMS VSS VDD 532f     $ estimate: 142 fF pw2dn + 390 fF ps2dn
 * corr_sw: the switch pocket, p-well (body) at VREF, 220.70 um2, 70.74 um; DNW 493.21 um2, 92.30 um
 CJSR VREF VDD 61.5f   $ estimate: 0.159 x 220.70 + 0.374 x 70.74 fF
 CJSS VSS VDD 34.8f    $ estimate: ps2dn 0.0376 x 493.21 + 0.817 x 92.30 less 0.120 x 493.21 fF
