@@ -1,15 +1,15 @@
 * corr_bias: bias of the multiplier's gates and of corr_amp (architecture section 3)
 *
 * IREF (10 uA into the pin) feeds an NMOS diode; mirrors copy it. Replicas of the multiplier's
-* sub-circuits (same 2 um lvt fingers, 1/16 of each device) set the gate biases, so V_ov, V_DS0
+* sub-circuits (same 4 um lvt fingers, 1/8 of each device) set the gate biases, so V_ov, V_DS0
 * and the stack current track process and temperature. Each of the four bias lines is driven by
 * a low-impedance follower stage of its own, held to its replica by a slow loop, so the
 * lines settle fast under the 4 pF of MIM coupling that hangs on each one behind corr_mult's
 * 3.1 kohm gate resistors (architecture budget: 1e-3 within 100 ns of PD falling at ss_cold).
 *
 * Lower half (VGL, VFL), NMOS source followers with a PMOS shunt (super source followers):
-* - replica: 10 uA from the PMOS mirror into GLR; from GLR, R_D (6.8 kohm) to FLR, the follower
-*   copy (diode) at FLR, the core copy with its gates on GLR.
+* - replica: 20 uA from the PMOS mirror into GLR; from GLR, R_D / 2 (3.4 kohm) to FLR, the
+*   follower copy (diode) at FLR, the core copy with its gates on GLR.
 * - VGL: lvt follower MSG (5 uA, gate P, body = source in its own pocket) onto the line. Its
 *   drain X is fed 5 uA and drives the PMOS shunt MHG onto VGL: a fall of VGL pulls X down and
 *   MHG up, so the line sees 1/(gm gm r), and MHG sources what the gates draw on wake-up.
@@ -17,13 +17,13 @@
 *   loop's dominant pole and a zero; without a capacitor the loop oscillated at tt).
 * - VFL: the same stage from P with 2 R_D (13.6 kohm) between the follower's source and the
 *   line, carrying its 5 uA: VFL = VGL - 5 uA x 2 R_D = VGL - 10 uA x R_D, as FLR is to GLR.
-* - R_D sets the core's V_ov - V_DS0 = (V_GS,f - V_T) + I R_D: 6.8 kohm gave 103 mV and
+* - R_D sets the core's V_ov - V_DS0 = (V_GS,f - V_T) + 10 uA R_D: 6.8 kohm gave 103 mV and
 *   A_m 7.91 /V (multam tt, first cut); 8.5 kohm gave A_m 7.28 /V. A lower R_D, and the
 *   currents at 0.8, gained A_m on the drawn multiplier but tripled the template feedthrough's
 *   spread over mismatch (docs/attempts/mult_gain.md).
 * Upper half (VGH, VFH), PMOS flipped voltage followers (FVF) from one gate node Q:
 * - replica: the FVF copy drives FHR, the follower copy (diode) at FHR, the core copy with its
-*   gates on the VGH line, 10 uA sunk at XR. An OTA holds XR at VREF through Q, so the upper
+*   gates on the VGH line, 20 uA sunk at XR. An OTA holds XR at VREF through Q, so the upper
 *   replica is the lower one shifted by VREF: V_GH - V_GL = V_FH - V_FL = VREF sets V_Z0 = VREF
 *   by symmetry. VREF drives only the OTA's gate.
 * - VFH: the same FVF from Q: VFH = Q + V_SG(5 uA) = FHR.
@@ -36,9 +36,10 @@
 * gates X are pulled to VDD, and a series lvt switch (gate PDB) stacks a second off device
 * under each lower follower. Every VDD-to-VSS path holds an off standard-threshold device or
 * a stack of two off devices; the multiplier's stack holds four off lvt devices.
-* Branch currents from VDD at tt (iref 10 uA): NP 10, IBA 10, lower replica 10, lower lines
-* 2 x (5 + 5), lower OTA 5, upper replica 10 + 5, upper lines 2 x 5, upper OTA 5; with IREF
-* the block takes 92.3 uA (multam, tt; budget 100 uA); 104.0 uA at ff_hot (multam).
+* Branch currents from VDD at tt (iref 10 uA): NP 10, IBA 10, lower replica 20, lower lines
+* 2 x (5 + 5), lower OTA 5, upper replica 20 + 5, upper lines 2 x 5, upper OTA 5; with IREF
+* the block takes 112.3 uA (multam tt, commit 40aaea0; budget 100 uA, missed), 98.6 uA at
+* ss_cold and 126.8 uA at ff_hot: the replicas run at twice the current of their 2 um copies.
 * Wake-up (biaswake): the four lines within 1e-3 at 204 ns at ss_cold (MISSES the 100 ns
 * budget; the loops' compensation for their margin, docs/failures.md 18 and 28).
 * Matching (template feedthrough, bench multft): the two halves' V_GF set V_DS0 of their cores,

@@ -230,3 +230,94 @@ follower's moderate inversion, neither of which the stack current moves, and the
 left is half the follower pockets that the architecture asks for. A follower that carries more
 current than its core (a sink at A1..B4) would raise g_f; it is a change of topology, not
 tried.
+
+## 5. Every device in 4 um fingers, the replicas at their density
+
+The step that the fourth try left: the followers in 4 um fingers (w=32 nf=8) for a smaller
+pocket on A1..B4, with their replicas in corr_bias in the same finger at the same current density
+(w=4 nf=1 units at 20 uA, twice the current of the 2 um copies). Hand runs on copies of multam's
+deck at commit d2f811d (its extraction, the followers' fingers and pocket junctions edited to the
+estimate of the fourth try) showed that the followers alone spend the cores' triode margin, and
+why: the kit's V_T moves with the finger's width, and not alike at each corner. A diode at the
+followers' density (5 uA/um, .op at each corner's header):
+
+| shape | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| w=2 nf=1 | 641.5 mV | 709.9 mV | 544.7 mV |
+| w=32 nf=16 | 641.5 mV | 703.3 mV | 550.8 mV |
+| w=4 nf=1 | 632.3 mV | 693.6 mV | 552.0 mV |
+| w=32 nf=8 | 632.3 mV | 690.6 mV | 554.9 mV |
+
+The replica sets V_ov - V_DS0 = (V_GS,f - V_T,core) + 10 uA R_D: a follower in 4 um fingers
+against a core in 2 um fingers takes 16 mV off it at ss_cold (where the triode rows bind) and
+adds 7 mV at ff_hot (where A_m binds). With the cores in the same 4 um finger (halves w=16 nf=4,
+their replica units w=4 nf=1) both terms move together. The hand runs (A_m in /V, least triode
+margin of I1 in mV):
+
+| change | tt | ss_cold | ff_hot | triode tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| none (commit d2f811d) | 7.41 | 8.45 | 5.98 | -8.5 / -11.2 / -7.3 |
+| followers nf=8, replicas as before | 7.63 | | | -16.0 / - / - |
+| followers nf=8, replica follower w=4 at 20 uA | 7.69 | 8.87 | 6.05 | -16.1 / -21.2 / +0.9 |
+| the same, R_D l 6.3 -> 7.1 um | 7.53 | 8.71 | 5.93 | -10.4 / -16.4 / +7.0 |
+| followers and cores nf=8, replica units w=4 at 20 uA | 7.50 | 8.59 | 6.15 | -9.2 / -12.7 / -3.1 |
+
+The last row was drawn. layout/corr_mult.tcl places every device in 4 um fingers (rows at
++-7.3 and +-21.9 um, so that the taller pockets keep their DNW 6.3 um apart), with the source and
+drain bars 1.4 um either side of a row. Drawing it showed that the drain metal of every strip had
+been centred since the fourth try: the script wrote the generator's anchor "+40" through expr,
+which returns 40; the sign is now kept, so the drain metal sits on its own end of the strip, as
+the fourth try meant. corr_bias: the replica follower copies w=4 nf=1, the core copies two by two
+units of w=4 nf=1, 20 uA in each replica (XMPB1 and XMPB2, XMNS1 and XMNS2), the lower replica's
+R_D two of the lines' R_D units in parallel. On commit 40aaea0 (`make layout extract`; `signoff
+run signoff/corr_mult.toml -j 2`: DRC, LVS and the planted body-contact fault pass;
+`signoff sim signoff/correlator.toml multam --corner C -j 2`):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mult_cell A_m (/V) | 7.578 | 8.686 | 6.207 |
+| multam A_m (/V) | 7.562 | 8.668 | 6.194 |
+| triode_i1..i4 (mV) | -9.9 .. -7.5 | -13.5 .. -10.9 | -3.7 .. -1.5 |
+| loop_upper, loop_lower (mV) | -1.2, -1.7 | -1.7, -8.3 | -0.5, +5.8 |
+| V_DS0 (mV) | 41.9 | 33.4 | 59.5 |
+| stack current (mA) | 0.375 | 0.284 | 0.511 |
+| corr_bias current (uA) | 112.3 | 98.6 | 126.8 |
+| VDD - VGH (mV) | 164 | 73 | 249 |
+| pin shunt (fF), term S11 (dB) | 151.2, -19.35 | 148.6, -18.49 | 153.3, -18.46 |
+
+Magic's capacitances on the follower sources fell with the pockets and the drain metal: A1 to VDD
+9.02 -> 7.26 fF, A1 to Z 3.33 -> 2.24 fF, B2 to VSS 7.20 -> 6.96 fF, B2 to Z 2.78 -> 1.83 fF;
+the pocket junctions that layout/pex.py adds 17.19 -> 14.92 fF on A1, A3 and 11.44 -> 9.93 fF
+on B2, B4. The follower pockets are 33.6 um2 and 23.2 um of p-well, the core halves' 21.9 um2
+and 19.4 um; corr_top's CJZ and CJMS follow them (42.9 and 532 fF). The devices bench refuses no
+shape at ff_hot or ss_cold (`signoff sim signoff/correlator.toml devices --corner C -j 2`: 57
+shapes, refused 0).
+
+On the same commit, with 30 mismatch samples at tt, the locked feedthrough row read -5.81% /
++7.64% (mean -/+ 3 sigma, limit 25%; sigma 2.24%), response_samples 19.36 to 23.68 mV,
+out_in_range_samples at least 544 mV (`signoff sim signoff/correlator.toml feedthrough --corner
+tt --samples 30 -j 2`), against -10.25% / +13.31% on commit 03851c7 (fourth try, before the
+window's close moved): V_ov kept its value, and the template feedthrough's spread with it.
+
+The capture bench on commit 40aaea0 read a response of 21.47 mV at tt and 19.89 mV at ff_hot
+(1.234 and 1.652 mW; `signoff sim signoff/correlator.toml capture --corner C -j 2`). At the
+crossings (configurations of meas/crossings.py under build/crossings, `signoff sim
+build/crossings/correlator.toml multam --corner ff_hot_lv,ss_cold_rclow -j 2`) multam read
+6.20 /V at ff_hot_lv (5.985 before) and 6.88 /V at ss_cold_rclow. With the planted fault
+tests/faults/bias_reference_finger.patch on a copy, multam read 4.76 / 6.58 / 4.11 /V at tt /
+ss_cold / ff_hot and loop_lower -108 mV at ss_cold; the capture 13.29 mV at tt.
+
+The cost is corr_bias's current: the two replicas take 10 uA more each, 112.3 / 98.6 / 126.8 uA
+at tt / ss_cold / ff_hot against the architecture's 100 uA (92.3 / 81.0 / 104.0 uA before).
+
+### Where it stands after the fifth try
+
+Both rows are met on commit 40aaea0, mult_gain_tt by 0.8% (7.56 against 7.5 /V) and mult_gain
+by 3.2% at ff_hot (6.19 against 6 /V); mult_cell, the cell's row, reads 7.58 / 8.69 / 6.21 /V.
+The tt row's margin is about 0.2 fF on each of A1..B4 at the sensitivities of the fourth try, so
+any later wiring on those nodes (the macro's routes do not reach them; a resistance extraction
+would add the strips' contact resistance, about an ohm a device) should be checked against it.
+The analysis of the fourth try stands: at low frequency A_m = 2 g_f / V_ov, with g_f about 0.46
+set by the triode margin and the follower's moderate inversion; the fifth try kept both and took
+the carrier loss down by the smaller pockets and the drain metal at its end of the strip, and by
+a replica that tracks the cores' corner offsets about twice as closely.
