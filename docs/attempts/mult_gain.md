@@ -314,7 +314,7 @@ at tt / ss_cold / ff_hot against the architecture's 100 uA (92.3 / 81.0 / 104.0 
 
 Both rows are met on commit 40aaea0, mult_gain_tt by 0.8% (7.56 against 7.5 /V) and mult_gain
 by 3.2% at ff_hot (6.19 against 6 /V); mult_cell, the cell's row, reads 7.58 / 8.69 / 6.21 /V.
-The tt row's margin is about 0.2 fF on each of A1..B4 at the sensitivities of the fourth try, so
+The tt row's margin is about 2.5 fF on each of A1..B4 at the sensitivities of the fourth try, so
 any later wiring on those nodes (the macro's routes do not reach them; a resistance extraction
 would add the strips' contact resistance, about an ohm a device) should be checked against it.
 The analysis of the fourth try stands: at low frequency A_m = 2 g_f / V_ov, with g_f about 0.46
