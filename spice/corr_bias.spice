@@ -111,13 +111,15 @@ XML5 OLN OLN VDDH VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=1 ad=1.16 as=1.16 p
 XML6 P OLN VDDH VDD sky130_fd_pr__pfet_01v8_lvt w=4 nf=1 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOLPD OLN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPPD P PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole at P, with a zero: 8 x 8 um of MIM (about 0.13 pF) behind res_high_po 0.35 x 24 um.
+* dominant pole at P, with a zero: 9 x 9 um of MIM (about 0.16 pF) behind res_high_po 0.35 x 24 um.
 * At 72 fF alone (6 x 6) the loop read 43 deg at 69 MHz and VGL overshot 31% (biasloop tt, review
 * finding L2); 0.29 pF alone gave 76 deg but P, slewing from VSS on 4 uA, woke the IP in 250 ns at
 * ss_cold (limit 250). With the zero: 82, 89 and 68 deg at tt, ss_cold and ff_hot (biasloop) on
 * less than half the capacitance (figures with the bias at 0.8 of its current, the try of
-* docs/attempts/mult_gain.md; at 1.0: 88, 82 and 77 deg).
-XCP PZ VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* docs/attempts/mult_gain.md; at 1.0: 88, 82 and 77 deg). With 8 x 8 um VFL overshot 10.8% at the
+* crossing ss_cold_rclow (ss, 1.71 V, 0 C, res and cap low; its zero moves up with the res
+* corner); 9 x 9 um: 8.6% there, 96 / 92 / 86 deg at tt / ss_cold / ff_hot (biasloop).
+XCP PZ VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XRZP P PZ VSS sky130_fd_pr__res_high_po w=0.35 l=24
 
 * ---- VGL: super source follower; MSG at MDR's current density (half width, 5 uA) ----
@@ -228,8 +230,11 @@ XQPD Q PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * XR to VSS in power-down: with O1N pulled up and XM1's gate on VREF, XM2 is the path's only
 * off standard-threshold device (30 uA at ff_hot through XM1, XM2 and XQPD without it)
 XXRPD XR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole at Q (MIM to VSS): 10 x 10 um, about 0.2 pF. At 72 fF the loop's margin was
-* 70 deg at 41 MHz but VGH overshot 19% (biasloop tt); at 0.2 pF, 86 deg at 21 MHz and 7%
-XCC Q VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* dominant pole at Q (MIM to VSS): 12 x 12 um, about 0.29 pF. At 72 fF the loop's margin was
+* 70 deg at 41 MHz but VGH overshot 19% (biasloop tt); at 0.2 pF, 86 deg at 21 MHz and 7%, but
+* 11.8% at the crossing ss_cold_rclow, where VGH's shunt XM2G has 54 mV across it in weak
+* inversion and the line lags Q, then passes it. At 0.29 pF: 5.5% there, 78 / 79 / 82 deg at
+* tt / ss_cold / ff_hot (biasloop); the IP wakes in 175 ns at ss_cold (wakeup, limit 250).
+XCC Q VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .ends corr_bias_core
