@@ -40,8 +40,8 @@
 * 2 x (5 + 5), lower OTA 5, upper replica 20 + 5, upper lines 2 x 5, upper OTA 5; with IREF
 * the block takes 112.3 uA (multam tt, commit 40aaea0; budget 100 uA, missed), 98.6 uA at
 * ss_cold and 126.8 uA at ff_hot: the replicas run at twice the current of their 2 um copies.
-* Wake-up (biaswake): the four lines within 1e-3 at 204 ns at ss_cold (MISSES the 100 ns
-* budget; the loops' compensation for their margin, docs/failures.md 18 and 28).
+* Wake-up (biaswake): the four lines within 1e-3 at 177 ns at ss_cold (MISSES the 100 ns
+* budget; the loops' compensation for their margin, docs/failures.md 18, 28 and 43).
 * Matching (template feedthrough, bench multft): the two halves' V_GF set V_DS0 of their cores,
 * and the capture reads their difference. .op sensitivities on multft's circuit at tt, per sigma
 * of each device's V_T: VGH - VFH moved 10.8 mV for XNQG (its 5 uA crosses 2 R_D) and 6.6 mV

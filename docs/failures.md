@@ -301,3 +301,40 @@ entry; the whole run is in the README's results.
     template's amplitude through and past the exit (entry's figures in spice/corr_mult.spice),
     and the model fits that compression; the own rows triode_i1 to i4 hold the cores at -20 mV or
     better.
+41. **The strips' drain metal sat in their middle.** Seen: with 4 um fingers the LVS of corr_mult
+    read 56 transistors and 75 nets where the schematic has 8 and 19: every drain via of the
+    bars missed its strip's metal. Cause: layout/corr_mult.tcl chose the generator's via anchors
+    through expr, which returns "+40" as 40, so the drain metal (and in the lower rows the source
+    metal) was centred on each strip; with 2 um fingers the bar's via still overlapped it by
+    0.045 um, and failure 39's fix was in effect only half drawn. Fix: the anchors kept as
+    strings; A1 to Z fell from 3.33 to 2.24 fF in Magic's extraction (commit 40aaea0, with the
+    4 um fingers).
+42. **Followers in 4 um fingers spent the cores' triode margin.** Seen: on hand runs of multam's
+    deck, the followers in 4 um fingers with a replica follower of the same finger read the
+    cores' least V_DSAT - |V_DS| at -21.2 mV at ss_cold (bar -20 mV) and V_DS0 62 mV at ff_hot.
+    Cause: the kit's V_T moves with the finger's width differently at each corner (a diode at
+    equal density reads 16 mV lower in 4 um fingers than in 2 um at ss_cold, 7 mV higher at
+    ff_hot), and the replica's V_ov - V_DS0 is the follower's V_GS less the core's V_T. Fix:
+    the cores and their replica units in the same 4 um finger (docs/attempts/mult_gain.md,
+    fifth try): -13.5 mV at ss_cold, -3.7 mV at ff_hot (multam, commit 40aaea0).
+43. **The bias lines overshot at the crossing ss_cold_rclow.** Seen: bias_overshoot 12.97% at
+    ss, 1.71 V, 0 C with res and cap low (docs/crossings.md, commit eb31351); on commit d2f811d
+    VGH 12.97% and VFL 10.42%, on commit 40aaea0 11.82% and 10.83% (biasloop on the
+    configurations of meas/crossings.py). Cause: VGH sits 64 mV under VDD there, so its shunt
+    XM2G has 54 mV across it in weak inversion (gm 71 uS, gds 48 uS): the line lagged Q by some
+    ns, then passed it by 1.2 mV while its gate XQG swung back from -46 mV. VFL's stage lagged P
+    alike, and P's zero, its resistor at the low res corner, moved up. Fix: the loops' dominant
+    capacitors larger, XCC 0.2 -> 0.29 pF and XCP 0.13 -> 0.16 pF, so that Q and P move
+    within the line stages' reach: 8.58% (VFL) and 5.49% (VGH) at the crossing, at most 2.9% at
+    the CI corners and 0.5% at the other crossings, margins 73 deg or more; wake-up 175 ns at
+    ss_cold (commit ce58e95). Halving XM2G's width instead read 8.1% on VGH but moved VGH at
+    ff_hot (failure 44).
+44. **The upper flipped followers' input devices run in triode at ff_hot.** Seen: halving XM2G's
+    width (VGH's shunt) lowered VGH by 13 mV at ff_hot and took I1's triode margin from -3.7 to
+    -17.3 mV (multam on commit be429fc with that change). Cause: XM1G (lvt, w=2 l=1, 5 uA) has 0.22 V
+    across it against a V_DSAT of 0.38 V at ff_hot, since its drain XQG sits a V_SG of the shunt
+    under VDDH; in triode its V_SG, and so VGH = Q + V_SG + 5 uA x 2 R_D, depends on the shunt's
+    V_SG; XM1F reads 0.21 against 0.38 V, the replica's XM1R 0.30 against 0.34 V. Not mended: the
+    change was withdrawn and the lines hold their loops' rows (loop_upper -0.5 mV, triode rows at
+    -3.7 mV or better at ff_hot). A device change of VGH's or VFH's shunt must be run at ff_hot for
+    V_DS0 and the triode rows.
