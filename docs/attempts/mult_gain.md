@@ -298,6 +298,8 @@ On the same commit, with 30 mismatch samples at tt, the locked feedthrough row r
 out_in_range_samples at least 544 mV (`signoff sim signoff/correlator.toml feedthrough --corner
 tt --samples 30 -j 2`), against -10.25% / +13.31% on commit 03851c7 (fourth try, before the
 window's close moved): V_ov kept its value, and the template feedthrough's spread with it.
+On commit 04ab9db, with the bias loops' larger capacitors (docs/failures.md 43), the same run
+read -5.81% / +7.64% again.
 
 The capture bench on commit 40aaea0 read a response of 21.47 mV at tt and 19.89 mV at ff_hot
 (1.234 and 1.652 mW; `signoff sim signoff/correlator.toml capture --corner C -j 2`). At the
