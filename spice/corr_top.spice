@@ -20,8 +20,8 @@
 * of its cell (Z, VREF, VSS): Magic extracts each pocket as overlap capacitance only (p-well to
 * DNW 120 aF/um2; DNW area 120 aF/um2), so each CJ* is the kit diode's capacitance less that,
 * from the drawn areas and perimeters (build/layout/CELL.pockets, written by layout/CELL.tcl):
-*   pw2dn at 0.9 V reverse: 0.279 fF/um2 + 0.374 fF/um (kit diode .op, docs/failures.md 1)
-*   ps2dn at 1.8 V reverse: 0.0376 fF/um2 + 0.817 fF/um
+*   pw2dn at 0.9 V reverse: 0.279 fF/um2 + 0.297 fF/um (kit diode .ac at tt)
+*   ps2dn at 1.8 V reverse: 0.0376 fF/um2 + 0.608 fF/um
 * The pockets on inner nodes (corr_mult's A1, A3, B2, B4) are in corr_mult's own extraction
 * (make extract, layout/pex.py).
 
@@ -72,11 +72,11 @@ CWO  OUT VSS 10f      $ estimate: OUT route
 
 * ---- deep n-well junctions of pockets on ports, kit less Magic (estimates, see the header) ----
 * corr_mult: the four core-half pockets of XMT1 and XMT3 (body Z), p-well 21.90 um2, 19.38 um each
-CJZ  Z  VDD 42.9f     $ estimate: 4 x (0.159 x 21.90 + 0.374 x 19.38) fF
+CJZ  Z  VDD 37.0f     $ estimate: 4 x (0.159 x 21.90 + 0.297 x 19.38) fF
 * corr_mult: pw2dn of its VSS pockets (XMT2, XMT4 halves, eight dummies) and ps2dn of all twenty
-CJMS VSS VDD 532f     $ estimate: 142 fF pw2dn + 390 fF ps2dn
+CJMS VSS VDD 391f     $ estimate: 123 fF pw2dn + 268 fF ps2dn
 * corr_sw: the switch pocket, p-well (body) at VREF, 220.70 um2, 70.74 um; DNW 493.21 um2, 92.30 um
-CJSR VREF VDD 61.5f   $ estimate: 0.159 x 220.70 + 0.374 x 70.74 fF
-CJSS VSS VDD 34.8f    $ estimate: ps2dn 0.0376 x 493.21 + 0.817 x 92.30 less 0.120 x 493.21 fF
+CJSR VREF VDD 56.1f   $ estimate: 0.159 x 220.70 + 0.297 x 70.74 fF
+CJSS VSS VDD 15.5f    $ estimate: ps2dn 0.0376 x 493.21 + 0.608 x 92.30 less 0.120 x 493.21 fF
 
 .ends corr_top

@@ -14,7 +14,8 @@ schematic netlists).
    (8e10 S for a 70 um2 pocket) in each diode, whose round-off breaks KCL at the uA level. Fix:
    every DNW diode has `area=0` and the area's capacitance folded into `perim`, from the kit
    diodes' own capacitance per um2 and per um at their working reverse bias (pw2dn, 0.9 V:
-   0.279 fF/um2, 0.374 fF/um; ps2dn, 1.8 V: 0.0376 fF/um2, 0.817 fF/um). The junction
+   0.279 fF/um2, 0.374 fF/um; ps2dn, 1.8 V: 0.0376 fF/um2, 0.817 fF/um; the sidewall figures
+   are the zero-bias ones, failure 46). The junction
    capacitance is kept; the fA area leakage of the pockets is lost and a forward-biased pocket
    would not conduct (none is forward-biased in operation). After the fix: pdcurrent 0.78 uA at
    ff_hot. The cells say so beside the diodes.
@@ -368,3 +369,14 @@ entry; the whole run is in the README's results.
     change was withdrawn and the lines hold their loops' rows (loop_upper -0.5 mV, triode rows at
     -3.7 mV or better at ff_hot). A device change of VGH's or VFH's shunt must be run at ff_hot for
     V_DS0 and the triode rows.
+
+46. **The pockets' junction estimates took the wrong diode's grading and a zero-bias sidewall.**
+    Seen: on the fifth try's pockets layout/pex.py added 14.92 fF on each of A1 and A3 where the
+    kit's pw2dn gives 12.58 fF at their bias (0.8 V), and 9.93 fF on B2 and B4 against 10.48 fF
+    (1.6 V); corr_top.spice's CJZ, CJMS, CJSR and CJSS used the same sidewall figures. Cause: the grading constants in pex.py were those of
+    diode_pw2dn_defet, and 0.374 fF/um (pw2dn) and 0.817 fF/um (ps2dn) are the kit's sidewall
+    capacitances at zero bias, not at 0.9 and 1.8 V. Fix: pw2dn's own grading (pb 0.58758,
+    mj 0.33982, php 0.5348, mjsw 0.23357) and the sidewalls at the stated biases, 0.297 and
+    0.608 fF/um, as an .ac of each kit diode at tt gives (the area terms, 0.279 and
+    0.0376 fF/um2, were right); CJZ 42.9 -> 37.0 fF, CJMS 532 -> 391 fF, CJSR 61.5 -> 56.1 fF,
+    CJSS 34.8 -> 15.5 fF.
