@@ -30,11 +30,12 @@ VREF vref 0 dc {vref}
 * Z: ideal source at VREF behind R_Z, a 10 ps step of vz at tstep
 VZS  zs 0 pwl(0 {vref} {tstep} {vref} {tstep+10p} {vref+vz})
 RZ   zs z {rz}
-* window open, EN high, RST low, SEL low (short range: C_U alone at B, B7 held at VREF)
+* window open, EN high, RST and PD low, SEL low (short range: C_U alone at B, B7 held at VREF)
 VWIN win 0 dc {vdd}
 VEN  en 0 dc {vdd}
 VRST rst 0 dc 0
 VSEL sel 0 dc 0
+VPD  pd 0 dc 0
 * copy 2: the same in long range (SEL high: 8 C_U at B, XRSB bypassed)
 VZS2 zs2 0 pwl(0 {vref} {tstep} {vref} {tstep+10p} {vref+vz})
 RZ2  zs2 z2 {rz}
@@ -43,9 +44,9 @@ VSEL2 sel2 0 dc {vdd}
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-XSW  z b b7 vref win en rst sel vdd vss corr_sw
+XSW  z b b7 vref win en rst sel pd vdd vss corr_sw
 XBK  b b7 vss corr_bank
-XSW2 z2 b2 b72 vref win en rst sel2 vdd vss corr_sw
+XSW2 z2 b2 b72 vref win en rst sel2 pd vdd vss corr_sw
 XBK2 b2 b72 vss corr_bank
 * no amplifier: corr_amp's input (the capture's load at B) would add a little to C at B
 

@@ -62,16 +62,16 @@ IBA3 vdd iba3 dc {iref_ua*1u}
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-XSW  z b b7 vref win en rst sel vdd vss corr_sw
+XSW  z b b7 vref win en rst sel pd vdd vss corr_sw
 XBK  b b7 vss corr_bank
 XAMP b out vref iba pd vdd vss corr_amp
 CL   out 0 2p
 * copy 2 without the bank: what B sees besides C_U (window closed, RST low)
-XSW2 z2 b2 b72 vref 0 vdd 0 sel2 vdd vss corr_sw
+XSW2 z2 b2 b72 vref 0 vdd 0 sel2 pd vdd vss corr_sw
 XAMP2 b2 out2 vref iba2 pd vdd vss corr_amp
 CL2  out2 0 2p
 * copy 3: the whole capacitance at B, short and long range (review finding R2: bank_ratio)
-XSW3 z2 b3 b73 vref 0 vdd 0 sel2 vdd vss corr_sw
+XSW3 z2 b3 b73 vref 0 vdd 0 sel2 pd vdd vss corr_sw
 XBK3 b3 b73 vss corr_bank
 XAMP3 b3 out3 vref iba3 pd vdd vss corr_amp
 CL3  out3 0 2p

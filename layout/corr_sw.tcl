@@ -206,12 +206,13 @@ cut mcon [expr {$dx1+0.2}] [expr {$dy1-0.115}] [expr {$dx2-0.2}] [expr {$dy1+0.0
 cut mcon [expr {$cWP-2.5}] [expr {$yP-3.415}] [expr {$cGP+4.4}] [expr {$yP-3.245}]
 
 # ================= logic (standard threshold) =================
-# columns: IR1 IR2 | ND3 ND2 ND1 | IG1 IG2 | IS2 IS1; PMOS tops at yLPt, NMOS bottoms at yLNb
+# columns: IR0 IR1 (NOR2) IR2 | ND3 ND2 ND1 | IG1 IG2 | IS2 IS1; PMOS tops at yLPt, NMOS bottoms at yLNb
 set yLNb -26.5
 set yA -19.2; set yBt -19.9
 # name cx | P: name w(finger) nf | N: name w x-offset
 set cols {
-    IR1 -2.7  XIR1P 2 1  XIR1N 1 0
+    IR0 -5.4  XIR0P 4 1  XIR0N 1 0
+    IR1 -2.7  XIR1P 4 1  XIR1N 1 0
     IR2  0.0  XIR2P 4 2  XIR2N 4 -0.22
     ND3  2.7  XND3P 2 1  XND3N 3 0
     ND2  5.12 XND2P 2 1  XND2N 3 0
@@ -221,7 +222,9 @@ set cols {
     IS2 16.15 XIS2P 4 2  XIS2N 4 -0.22
     IS1 19.1  XIS1P 4 2  XIS1N 4 -0.22
 }
-R nwell -4.2 -18.6 20.6 -12.0
+R nwell -6.9 -18.6 20.6 -12.0
+# VDD rail on past the pocket, over the NOR2's PMOS ring
+R m1 -6.9 -12.71 [expr {$dx1-0.4}] -10.875
 foreach {col cx pn pw pnf nn nw nof} $cols {
     set ypc [expr {$yLPt - $pw/2.0 - 1.095}]
     set ync [expr {$yLNb + $nw/2.0 + 0.995}]
@@ -240,10 +243,11 @@ foreach {col cx pn pw pnf nn nw nof} $cols {
         cut mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
         V1 $x $y
     }
-    # PMOS sources up to the VDD rail, NMOS source (strip k0) down to the VSS rail
+    # PMOS sources up to the VDD rail (not XIR1P's: the NOR2's series node), NMOS source
+    # (strip k0) down to the VSS rail
     set yps [expr {$ypc + $pw/2.0 - 0.3}]
     if {$pnf == 1} { set srcs [list [expr {$cx-0.22}]] } else { set srcs [list [expr {$cx-0.48}] [expr {$cx+0.48}]] }
-    foreach x $srcs { V1 $x $yps; M2V $x $yps -12.2; V1 $x -12.2 }
+    if {$col ne "IR1"} { foreach x $srcs { V1 $x $yps; M2V $x $yps -12.2; V1 $x -12.2 } }
     # drain strip of the PMOS: cx + 0.22 (nf 1) or cx (nf 2); NMOS drain strip xn + 0.22
     set xd [expr {$pnf == 1 ? $cx + 0.22 : $cx}]
     set ypd [expr {$ypc - $pw/2.0 + 0.3}]
@@ -258,7 +262,7 @@ foreach {col cx pn pw pnf nn nw nof} $cols {
     # the contact left free at the other end gets the metal area of met1.6
     set ypt [expr {$ypc + $pw/2.0 + 0.205}]
     set ynb [expr {$ync - $nw/2.0 - 0.39}]
-    if {[lsearch {IR1 ND2 ND1 IS1} $col] < 0} { R m1 [expr {$xn-0.2}] $ynb [expr {$xn+0.2}] [expr {$ynb+0.23}] }
+    if {[lsearch {IR0 IR1 ND2 ND1 IS1} $col] < 0} { R m1 [expr {$xn-0.2}] $ynb [expr {$xn+0.2}] [expr {$ynb+0.23}] }
     if {$pnf == 1} { R m1 [expr {$cx-0.145}] $yng [expr {$cx+0.145}] $ypg
         R m1 [expr {$cx-0.2}] $ypt [expr {$cx+0.2}] [expr {$ypt+0.23}]
     } else {
@@ -270,7 +274,7 @@ foreach {col cx pn pw pnf nn nw nof} $cols {
     }
 }
 # VSS rail (m2) under the NMOS row
-R m2 -4.2 [expr {$yLNb-0.6}] 20.6 [expr {$yLNb+0.5}]
+R m2 -6.9 [expr {$yLNb-0.6}] 20.6 [expr {$yLNb+0.5}]
 
 # inverter outputs: PMOS drain to NMOS drain on m2 (IR1 IR2 ND1 IG1 IG2 IS2 IS1)
 foreach col {IR1 IR2 ND1 IG1 IG2 IS2 IS1} {
@@ -280,6 +284,16 @@ foreach col {IR1 IR2 ND1 IG1 IG2 IS2 IS1} {
     if {abs($xp-$xn) > 0.001} { R m2 [expr {min($xp,$xn)-0.13}] [expr {$yBt-0.13}] [expr {max($xp,$xn)+0.13}] [expr {$yBt+0.13}] }
     M2V $xn $yBt $yn
 }
+# NOR2: series node rstp (XIR0P drain to XIR1P source, m2 at the PMOS middle); XIR0N's drain
+# over to rstb, XIR1's output line
+set ymid [lindex $P(IR0) 1]
+set xr0 [lindex $PD(IR0) 0]; set xr1 [expr {[lindex $P(IR1) 0]-0.22}]
+V1 $xr0 $ymid; V1 $xr1 $ymid
+R m2 $xr0 [expr {$ymid-0.13}] $xr1 [expr {$ymid+0.13}]
+lassign $ND(IR0) xn0 yn0
+set yj -21.5
+V1 $xn0 $yn0; M2V $xn0 $yn0 $yj
+R m2 [expr {$xn0-0.13}] [expr {$yj-0.13}] [expr {[lindex $ND(IR1) 0]+0.13}] [expr {$yj+0.13}]
 # NAND3 pull-up drains (ND3, ND2) into the channel
 foreach col {ND3 ND2} { lassign $PD($col) xp yp; V1 $xp $yp; M2V $xp $yp $yBt; V2 $xp $yBt }
 # NAND3 stack: ND3 (rstb, from VSS) - nb - ND2 (EN) - na - ND1 (WIN) - nd
@@ -340,7 +354,7 @@ STK 18.5 $yNb h; STK 18.5 $yNt h
 
 # ---- inputs: NMOS bottom contact down to the cell's lower edge (m1) ----
 set yBot [expr {$yLNb - 1.0}]
-foreach {col name} {IR1 RST ND2 EN ND1 WIN IS1 SEL} {
+foreach {col name} {IR0 PD IR1 RST ND2 EN ND1 WIN IS1 SEL} {
     set x [lindex $N($col) 0]
     set ynb [expr {[lindex $N($col) 1] - [lindex $N($col) 2]/2.0 - 0.16}]
     R m1 [expr {$x-0.145}] $yBot [expr {$x+0.145}] $ynb
@@ -356,11 +370,12 @@ label_port B    m3 [expr {$xB-0.17}] -3.0 [expr {$xB+0.17}] -2.0
 label_port B7   m3 [expr {$xB7-0.17}] -5.0 [expr {$xB7+0.17}] -4.0
 label_port VREF m1 -2.0 3.14 -1.0 3.43
 foreach name {WIN EN RST} { set x $IN($name); label_port $name m1 [expr {$x-0.145}] $yBot [expr {$x+0.145}] [expr {$yBot+0.4}] }
-set x $IN(SEL); label_port SEL m1 [expr {$x-0.145}] $yBot [expr {$x+0.145}] [expr {$yBot+0.4}]
+foreach name {SEL PD} { set x $IN($name); label_port $name m1 [expr {$x-0.145}] $yBot [expr {$x+0.145}] [expr {$yBot+0.4}] }
 label_port VDD  m1 -4.0 -12.71 -3.0 -10.875
 label_port VSS  m2 -4.0 [expr {$yLNb-0.6}] -3.0 [expr {$yLNb+0.5}]
 box [u [expr {$xNS-0.17}]] [u 4.0] [u [expr {$xNS+0.17}]] [u 4.5]; label ns c m3
 box [u 12.0] [u [expr {$yM-0.15}]] [u 12.5] [u [expr {$yM+0.15}]]; label rsm c m2
+box [u -4.5] [u [expr {$ymid-0.13}]] [u -4.0] [u [expr {$ymid+0.13}]]; label rstp c m2
 
 # ================= pocket file: p-well (body) and DNW, as drawn =================
 set pwx1 [expr {$dx1+1.03}]; set pwx2 [expr {$dx2-1.03}]; set pwy2 [expr {$dy2-1.03}]

@@ -128,7 +128,7 @@ def _mult_copy(c, echo_p, echo_n, tmpl_p, tmpl_n, path=False):
     B of which the hold then takes: Z sees at twice the carrier what it sees in a capture."""
     far = f"bl{c}" if path else f"z{c}"
     load = ([f"* Z into a window path, window on (WIN, EN high, RST low), short range",
-             f"XSWL{c} z{c} bl{c} b7l{c} vref vdd vdd 0 0 vdd 0 corr_sw"] if path else [])
+             f"XSWL{c} z{c} bl{c} b7l{c} vref vdd vdd 0 0 0 vdd 0 corr_sw"] if path else [])
     return [
         f"* copy {c}: 50 ohm sources",
         f"VEP{c} sep{c} 0 {echo_p}",
@@ -325,7 +325,7 @@ def sw_g(header, netlist):
                   f"VB{c} b{c} 0 {{vref}}",
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_G, W_CAPTURE)}",
                   f"RWIN{c} wins{c} win{c} 50",
-                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst {sel} vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst {sel} 0 vdd 0 corr_sw"]
     t_mid = T_G + W_CAPTURE / 2
     lines += ["*---------------------------------------------------------------- probes",
               ".save i(vbgp) i(vbgm) i(vblp) i(vblm) v(xswgp.ns) v(xswgm.ns)",
@@ -379,7 +379,7 @@ def sw_p(header, netlist):
                   f"RZ{c} zs{c} z{c} {{rz}}",
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_WQ, width)}",
                   f"RWIN{c} wins{c} win{c} 50",
-                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst sel vdd 0 corr_sw",
+                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst sel 0 vdd 0 corr_sw",
                   *_bank_amp(c)]
     t_close_q = T_WQ + W_CAPTURE
     t_close_p = T_WQ + W_LONG
@@ -434,23 +434,23 @@ def sw_c(header, netlist):
              "VZcb zcb 0 {vref}",
              f"VBcb bcb 0 {ramp}",
              f"VSELcb selcb 0 {step}",
-             "XSWcb zcb bcb b7cb vref 0 vdd 0 selcb vdd 0 corr_sw",
+             "XSWcb zcb bcb b7cb vref 0 vdd 0 selcb 0 vdd 0 corr_sw",
              *_bank_amp("cb"),
              "* copy cz: Z ramped; WIN steps high at 50 ns from 50 ohm; B floats on the bank",
              f"VZcz zcz 0 {ramp}",
              "VWINcz winscz 0 PWL(0 0 49.9n 0 50.1n {vdd})",
              "RWINcz winscz wincz 50",
-             "XSWcz zcz bcz b7cz vref wincz vdd 0 0 vdd 0 corr_sw",
+             "XSWcz zcz bcz b7cz vref wincz vdd 0 0 0 vdd 0 corr_sw",
              *_bank_amp("cz")]
     for c, sign in (("rp", "+"), ("rm", "-")):
         lines += [f"* copy {c}: range gate on, B at VREF {sign} dv, B7 at VREF",
                   f"VZ{c} z{c} 0 {{vref}}", f"VB{c} b{c} 0 {{vref{sign}dv}}",
                   f"VB7{c} b7{c} 0 {{vref}}",
-                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 vdd vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 vdd 0 vdd 0 corr_sw"]
     for c, sign in (("kp", "+"), ("km", "-")):
         lines += [f"* copy {c}: window closed, short range, B at VREF {sign} dv",
                   f"VZ{c} z{c} 0 {{vref}}", f"VB{c} b{c} 0 {{vref{sign}dv}}",
-                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 0 vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 0 0 vdd 0 corr_sw"]
     lines += ["*---------------------------------------------------------------- probes",
               ".save i(vbcb) i(vzcz) i(vb7rp) i(vb7rm) i(vbkp) i(vbkm)",
               "*---------------------------------------------------------------- control",
@@ -493,11 +493,11 @@ def sw_noise(header, netlist):
              "VDD vdd 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
              "* copy n1: window on (WIN, EN high, RST low), short range",
              "VZn1 zn1 0 dc {vref} ac 1",
-             "XSWn1 zn1 bn1 b7n1 vref vdd vdd 0 0 vdd 0 corr_sw",
+             "XSWn1 zn1 bn1 b7n1 vref vdd vdd 0 0 0 vdd 0 corr_sw",
              *_bank_amp("n1"),
              "* copy n2: reset on (RST high), window gated off by it",
              "VZn2 zn2 0 dc {vref} ac 1",
-             "XSWn2 zn2 bn2 b7n2 vref vdd vdd vdd 0 vdd 0 corr_sw",
+             "XSWn2 zn2 bn2 b7n2 vref vdd vdd vdd 0 0 vdd 0 corr_sw",
              *_bank_amp("n2"),
              "*---------------------------------------------------------------- probes",
              "* the noise vectors",

@@ -38,7 +38,7 @@ XMULT EPH EPL ENH ENL TPH TPL TNH TNL VFH VFL VGH VGL Z VDD VSS corr_mult
 XBIAS IREF PD VREF VFH VFL VGH VGL IBA VDD VSS corr_bias
 
 * ---- window, reset and range switches; bank; readout amplifier ----
-XSW Z B B7 VREF WIN EN RST SEL VDD VSS corr_sw
+XSW Z B B7 VREF WIN EN RST SEL PD VDD VSS corr_sw
 XBANK B B7 VSS corr_bank
 XAMP B OUT VREF IBA PD VDD VSS corr_amp
 
