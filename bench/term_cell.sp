@@ -5,34 +5,51 @@ term_cell: S11 and shunt capacitance of one input pin terminated by corr_term
 *   shunt_ff     shunt capacitance at PIN at 4.35 GHz, Im(Y_in)/omega, in fF: the MIM bottom
 *                plates and routing of the extracted cell plus the gate loads seen through C_C.
 * Y_in from the 50 ohm source: Y = (V_src - V_pin) / 50 / V_pin.
+* The pin is a template pin (TMPL_P), the worst: its GH and GL drive triode-core gates of
+* corr_mult (XMT1, XMT4), which load more than an echo pin's follower gates. The load is the
+* multiplier itself at its operating point: the other three pins through their own corr_term on
+* quiet 50 ohm sources, corr_bias on the gate lines, corr_top's estimates on the gate routes and
+* at Z; Z open (window closed).
 
 *---- include ----
-* models, corner and the cell (corr_term, its extraction) are supplied by signoff
+* models, corner and the cell (corr_term, its extraction) are supplied by signoff; the
+* multiplier (the project's extraction, make extract) and its bias are fixtures
+.include $ROOT/build/extracted/corr_mult.spice
+.include $ROOT/spice/corr_bias.spice
 
 *---- options ----
 * ngspice one thread and reltol are set by signoff
 
 *---- params ----
 .param rs = 50
-* gate load of one side, as an ideal capacitor: about 55 fF, the triode-core gate of corr_mult
-* (nfet_01v8_lvt w=32 nf=16 l=0.15, spice/corr_mult.spice): a tt .ac at 4.35 GHz of one core at
-* V_GS - V_th = 0.14 V, V_DS = 41 mV (corr_mult's operating point), source and drain held, read
-* 42 fF; the gate's 3.1 kohm bias resistor adds 12 fF of quadrature admittance (its comment in
-* spice/corr_mult.spice). The follower gates (the echo pins) load less, so 55 fF on both GH and
-* GL is the worst pin.
-.param cgate = 55f
 
 *---- sources ----
 VS src 0 dc 0 ac 1
 RS src pin {rs}
+VDD vdd 0 dc {vdd}
+VREF vref 0 dc {vref}
+VPD pd 0 dc 0
+IIREF 0 iref dc {iref_ua*1u}
+* IBA into a source inside its compliance (corr_amp's diode in the IP)
+VIBA iba 0 dc 0.8
 
 *---- DUT ----
-XT pin gh gl 0 corr_term
-CGH gh 0 {cgate}
-CGL gl 0 {cgate}
-* DC paths for the operating point only (the gate's bias resistor is counted in cgate)
-RGH gh 0 1e12
-RGL gl 0 1e12
+XT pin tph tpl 0 corr_term
+* the other pins, quiet
+RSEP ep 0 {rs}
+RSEN en 0 {rs}
+RSTN tn 0 {rs}
+XTEP ep eph epl 0 corr_term
+XTEN en enh enl 0 corr_term
+XTTN tn tnh tnl 0 corr_term
+XMULT eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vdd 0 corr_mult
+XBIAS iref pd vref vfh vfl vgh vgl iba vdd 0 corr_bias
+* corr_top's estimates: the template pin's gate routes, Z's route and junction; Z held open
+CWG5 tph 0 3f
+CWG6 tpl 0 3f
+CWZ  z 0 10f
+CJZ  z vdd 43.1f
+RZ   z vref 1e12
 
 *---- probes ----
 .save v(src) v(pin)
