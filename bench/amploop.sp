@@ -3,7 +3,8 @@
 *----------------------------------------------------------------
 * include
 *----------------------------------------------------------------
-* models, corner and the cells come from signoff (corr_amp_ota, corr_amp_fb by name)
+* models, corner and the cells come from signoff (corr_amp_ota, corr_amp_fb, corr_amp, and
+* corr_bias, corr_mult, corr_term for IBA's source, by name)
 
 *----------------------------------------------------------------
 * options
@@ -17,6 +18,7 @@
 .param vstep = 0.05
 * settling band: 0.1% of the output step (gain 4)
 .param band = {0.001*4*vstep}
+.param rs = 50
 
 *----------------------------------------------------------------
 * sources
@@ -24,14 +26,14 @@
 VDD  vdd 0 dc {vdd}
 VSS  vss 0 dc 0
 VREF vref 0 dc {vref}
-* corr_bias stand-in: iref_ua from VDD into IBA
-IBA  vdd iba dc {iref_ua*1u}
 VPD  pd 0 dc 0
+* IREF of each amp's corr_bias
+IIREF 0 iref dc {iref_ua*1u}
+IIREF2 0 iref2 dc {iref_ua*1u}
 * INP at VREF for the loop gain
 VINP inp 0 dc {vref}
 * the closed product (settling, supply current) on a supply of its own
 VDD2 vdd2 0 dc {vdd}
-IBA2 vdd2 iba2 dc {iref_ua*1u}
 * a 50 mV step on the product's INP for the settling run
 VIN2 inp2 0 dc {vref} pulse({vref} {vref+vstep} 5n 10p 10p 200n 400n)
 
@@ -45,6 +47,31 @@ CL   out 0 {cload}
 * the product, closed: settling and supply current
 XAMP inp2 out2 vref iba2 pd vdd2 vss corr_amp
 CL2  out2 0 {cload}
+* IBA of each amp from a corr_bias, loaded as in the IP by a quiet multiplier (pins through
+* corr_term on 50 ohm, Z open); the product's IBA through a probe, counted in its current
+XBIAS iref pd vref vfh vfl vgh vgl iba vdd vss corr_bias
+XMULT eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vdd vss corr_mult
+XTEP ep eph epl vss corr_term
+XTEN en enh enl vss corr_term
+XTTP tp tph tpl vss corr_term
+XTTN tn tnh tnl vss corr_term
+RSEP ep 0 {rs}
+RSEN en 0 {rs}
+RSTP tp 0 {rs}
+RSTN tn 0 {rs}
+RZ   z vref 1e12
+XBIAS2 iref2 pd vref vfh2 vfl2 vgh2 vgl2 iba2b vdd vss corr_bias
+VIBA2 iba2b iba2 dc 0
+XMULT2 eph2 epl2 enh2 enl2 tph2 tpl2 tnh2 tnl2 vfh2 vfl2 vgh2 vgl2 z2 vdd vss corr_mult
+XTEP2 ep2 eph2 epl2 vss corr_term
+XTEN2 en2 enh2 enl2 vss corr_term
+XTTP2 tp2 tph2 tpl2 vss corr_term
+XTTN2 tn2 tnh2 tnl2 vss corr_term
+RSEP2 ep2 0 {rs}
+RSEN2 en2 0 {rs}
+RSTP2 tp2 0 {rs}
+RSTN2 tn2 0 {rs}
+RZ2  z2 vref 1e12
 
 *----------------------------------------------------------------
 * probes
@@ -74,7 +101,7 @@ echo "settle_ns = $&settle_ns"
 
 * ---- supply current of the product (VDD2, with its IBA) ----
 op
-let iq_ua = -i(vdd2)*1e6
+let iq_ua = (-i(vdd2) + i(viba2))*1e6
 echo "iq_ua = $&iq_ua"
 
 * ---- loop gain at INN ----
