@@ -43,9 +43,9 @@ VREF vref 0 {vref}
 VPD pd 0 0
 IIREFA 0 irefa {iref_ua*1e-6}
 IIREFB 0 irefb {iref_ua*1e-6}
-* IBA sinks into a source inside its compliance (corr_amp's diode in the IP)
-VIBAA ibaa 0 0.8
-VIBAB ibab 0 0.8
+* IBA into corr_amp as in the IP (INP at VREF), on supplies of their own
+VDDAA vddaa 0 {vdd}
+VDDAB vddab 0 {vdd}
 * copy A, in phase: 50 ohm sources of EMF twice the pin amplitude
 VEPA sepa 0 dc 0 ac 1 sin(0 {2*va} {f0})
 VENA sena 0 dc 0 sin(0 {-2*va} {f0})
@@ -83,6 +83,10 @@ XTTPB tpb tphB tplB 0 corr_term
 XTTNB tnb tnhB tnlB 0 corr_term
 XMB ephB eplB enhB enlB tphB tplB tnhB tnlB vfhB vflB vghB vglB zb vddmb 0 corr_mult
 XBB irefb pd vref vfhB vflB vghB vglB ibab vddbb 0 corr_bias
+XAA vref outa vref ibaa pd vddaa 0 corr_amp
+CLA outa 0 2p
+XAB vref outb vref ibab pd vddab 0 corr_amp
+CLB outb 0 2p
 *---- probes ----
 .save v(za) v(zb) i(vza) i(vzb) i(vddma) i(vddba) v(xma.a1) v(vref)
 .save v(epa) v(sepa) v(tpb) v(stpb) v(vddba) v(vghA) v(vglA) v(xba.xr) v(xba.xcore.glr)
