@@ -23,8 +23,10 @@
 .param vres0 = 0.05
 * current step into Z for the time constant: about 5 mV at Z (R_Z about 175 ohm at tt, multam)
 .param iz = {0.005/175}
-* slope of the ramp that measures B's parasitics (V/s)
-.param slope = 1e6
+* B's capacitances: .ac at fm, where the range gate and the amp follow B (quasi-static);
+* a 1e6 V/s ramp read c_long 0.14 pF low at tt and 0.47 pF low at ss_cold, where the range
+* gate's R_on grows along the ramp and B7 lags more and more
+.param fm = 1e6
 * timing (s): RST1 (long range) 2 to 42 ns; SEL falls at 50 ns; RST2 (short) 60 to 100 ns;
 * window 1 (pedestal) at 120 ns, t_width; window 2 (tau) 150 to 200 ns, Z step at 175 ns
 * The sources that the control's .op changes carry dc values equal to their level at t = 0.
@@ -54,12 +56,13 @@ RWIN wins win 50
 * EN and SEL as the logic's dac_bridges give them: 0 / VDD, 100 ps edges
 VEN  en 0 dc {vdd}
 VSEL sel 0 dc {vdd} pwl(0 {vdd} 50n {vdd} {50e-9+tdig} 0)
-* parasitic probe (copy 2): B2 ramps 30 mV at 'slope' with SEL2 low, then again with SEL2 high
-VB2  b2 0 pwl(0 {vref} 10n {vref} 40n {vref+30e-9*slope} 60n {vref} 70n {vref} 100n {vref+30e-9*slope})
-VSEL2 sel2 0 pwl(0 0 50n 0 {50e-9+tdig} {vdd})
+* parasitic probe (copy 2): B2 at VREF with an ac drive; SEL2 low (short range), set high in
+* the control for the long range
+VB2  b2 0 dc {vref} ac 1
+VSEL2 sel2 0 dc 0
 VZ2  z2 0 dc {vref}
 * bank ratio probe (copy 3): as copy 2, with the bank
-VB3  b3 0 pwl(0 {vref} 10n {vref} 40n {vref+30e-9*slope} 60n {vref} 70n {vref} 100n {vref+30e-9*slope})
+VB3  b3 0 dc {vref} ac 1
 VZ3  z3 0 dc {vref}
 
 *----------------------------------------------------------------
@@ -145,6 +148,24 @@ set vbf = "$&vbf"
 alter @vwin[dc] = 0
 alter @vsel[dc] = $vddv
 alter @iz[dc] = 0
+* cpar_ff, cpar_long_ff: what B2 holds besides C_U, short and long range (B and B7's
+* parasitics together with the range gate on); c_short_pf, c_long_pf: all that B3 holds (bank,
+* switches, amp) and bank_ratio = c_long / c_short, which the trim unit C_T makes 8 (review
+* finding R2); C = Im(I) / omega at fm (1 MHz, param fm)
+ac lin 1 1e6 1e6
+let cp = -imag(i(vb2))/(2*pi*1e6)*1e15
+let cs = -imag(i(vb3))/(2*pi*1e6)*1e12
+set cpar_ff = "$&cp"
+set c_short_pf = "$&cs"
+alter @vsel2[dc] = $vddv
+ac lin 1 1e6 1e6
+let cpl = -imag(i(vb2))/(2*pi*1e6)*1e15
+let cl = -imag(i(vb3))/(2*pi*1e6)*1e12
+set cpar_long_ff = "$&cpl"
+set c_long_pf = "$&cl"
+let ratio = cl/$c_short_pf
+set bank_ratio = "$&ratio"
+alter @vsel2[dc] = 0
 tran 10p 205n
 * measures go to /dev/null: only the figures are printed as "name = number"
 * resid_uv: |V_B - VREF| as RST starts to fall (end of its 40 ns), long range
@@ -179,23 +200,9 @@ meas tran vns1 find v(xsw.ns) at=177n > /dev/null
 meas tran vb1 find v(b) at=177n > /dev/null
 meas tran isw1 find i(vam) at=177n > /dev/null
 let ron_ohm = ((vns1 - vb1) - (vns0 - vbt0))/(isw1 - isw0)
-* cpar_ff: charge into B2 per volt along the ramp, short range (SEL2 low)
-meas tran ib2s avg i(vb2) from=25n to=40n > /dev/null
-* (slope 1e6 V/s, param slope)
-let cpar_ff = -ib2s/1e6*1e15
-* cpar_long_ff: likewise with the range gate on (B and B7's parasitics together)
-meas tran ib2l avg i(vb2) from=85n to=100n > /dev/null
-let cpar_long_ff = -ib2l/1e6*1e15
-* c_short_pf, c_long_pf: all that B holds (bank, switches, amp) in short and long range, and
-* bank_ratio = c_long / c_short, which the trim unit C_T makes 8 (review finding R2)
-meas tran ib3s avg i(vb3) from=25n to=40n > /dev/null
-meas tran ib3l avg i(vb3) from=85n to=100n > /dev/null
-let c_short_pf = -ib3s/1e6*1e12
-let c_long_pf = -ib3l/1e6*1e12
-let bank_ratio = ib3l/ib3s
-echo "c_short_pf = $&c_short_pf"
-echo "c_long_pf = $&c_long_pf"
-echo "bank_ratio = $&bank_ratio"
+echo "c_short_pf = $c_short_pf"
+echo "c_long_pf = $c_long_pf"
+echo "bank_ratio = $bank_ratio"
 echo "tau_ns = $&tau_ns"
 echo "ron_ohm = $&ron_ohm"
 echo "resid_uv = $&resid_uv"
@@ -204,8 +211,8 @@ echo "rst_step_mv = $&rst_step_mv"
 echo "open_step_mv = $&open_step_mv"
 echo "close_step_mv = $&close_step_mv"
 echo "ped_total_mv = $&ped_total_mv"
-echo "cpar_ff = $&cpar_ff"
-echo "cpar_long_ff = $&cpar_long_ff"
+echo "cpar_ff = $cpar_ff"
+echo "cpar_long_ff = $cpar_long_ff"
 .endc
 
 .end
