@@ -24,8 +24,9 @@
 * current step into Z for the time constant: about 5 mV at Z (R_Z about 175 ohm at tt, multam)
 .param iz = {0.005/175}
 * B's capacitances: .ac at fm, where the range gate and the amp follow B (quasi-static);
-* a 1e6 V/s ramp read c_long 0.14 pF low at tt and 0.47 pF low at ss_cold, where the range
-* gate's R_on grows along the ramp and B7 lags more and more
+* a 1e6 V/s ramp read c_long low (0.14 pF at tt, 0.47 pF at ss_cold: copy 3 alone in ngspice
+* on signoff's netlists of commit ea8758c, ramp against .ac): the range gate's R_on grows
+* along the ramp, and B7 lags B more and more
 .param fm = 1e6
 * timing (s): RST1 (long range) 2 to 42 ns; SEL falls at 50 ns; RST2 (short) 60 to 100 ns;
 * window 1 (pedestal) at 120 ns, t_width; window 2 (tau) 150 to 200 ns, Z step at 175 ns

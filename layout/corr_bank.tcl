@@ -28,7 +28,7 @@ box values 0 0 0 0
 # carries the same w and l (XCT2). In its slot it sits against the slot's contact strip and top
 # edge: at most the sub-unit side wu (23.57 um). Sized from the extracted parasitics at B
 # (review finding R2; spice/corr_bank.spice has the figures).
-set wt 13.83
+set wt 10.69
 
 set wu 23.57                  ;# sub-unit side (um)
 set wd 4.0                    ;# depth of the ring's dummies (um)

@@ -7,15 +7,16 @@
 *   tau_c = 3.5 ns; 8 C_U = 36 pF (budget 40 pF). Each sub-unit is its own instance so that each
 *   takes its own mismatch draw.
 * B7 = 7 C_U + a trim unit C_T that makes the long-range total 8x the short-range total with
-* B's parasitics included (review finding R2): C_T = 8 C_par(B) - C_par(B + B7, range gate on).
-* From the extracted corr_sw and corr_bank (swreset at tt, corr_amp schematic at B; C_T = 1.0552
-* pF then): c_short 4.9272 pF, c_long 39.133 pF, so 8 c_short - c_long = 0.2846 pF more is
-* needed; Magic counts each MIM 4.4% high (metal4 over metal3 under the MIM taken as wiring,
-* docs/failures.md), which the silicon does not have, so C_T is sized for the drawn parasitics
-* net of it: 0.2846 + 1.044 x 1.0552 = 1.386 pF; with corr_top's route estimates at B (20 fF)
-* and B7 (10 fF), 8 x 20 - 30 fF more: C_T = 1.516 pF, one full sub-unit (1.1253 pF) and one
-* 13.83 um capacitor (0.3909 pF). Its side is set in one place in layout/corr_bank.tcl
-* (variable wt) and here (XCT2).
+* B's parasitics included (review finding R2), set on swreset's bank_ratio (quasi-static, .ac at
+* 1 MHz; extracted corr_sw and corr_bank, corr_amp at B, corr_top's route estimates) to centre
+* it over the three corners and the crossings of docs/crossings.md: C_T = 1.360 pF, one full
+* sub-unit (1.1253 pF) and one 10.69 um capacitor (0.2349 pF), 0.156 pF less than the 1.516 pF
+* set on the 1e6 V/s ramp, which read c_long low. Its side is set in one place in
+* layout/corr_bank.tcl (variable wt) and here (XCT2).
+* Spread (swreset through signoff sim at the corners and at build/crossings' crossings, on
+* commit 90d3f70 with this trim): 7.946 (ss, 1.71 V, 0 C, res and cap low) to 8.052 (ff,
+* 1.89 V, 85 C, high) against 7.92 to 8.08: the cap corner moves the MIMs (+/-12%) but not B's switch and amp parasitics
+* (0.22 to 0.24 pF), which the transistors' corner moves. The trim takes the spread as it is.
 * The layout's dummies (both plates on VSS) are not in this schematic: LVS drops them.
 .subckt corr_bank B B7 VSS
 * short range: unit 0 at B, four sub-units
@@ -52,7 +53,9 @@ XCU7A B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
 XCU7B B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
 XCU7C B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
 XCU7D B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
-* trim unit C_T = 1.1253 + 0.3909 = 1.5162 pF at tt (kit model); 8 + C_T / C_U = 8.3369
+* trim unit C_T = 1.1253 + 0.2349 = 1.3602 pF at tt (kit model); 8 + C_T / C_U = 8.3022
+* margin: 14 fF more at B before the low crossing reaches 7.92 (-0.0018 a fF there), 19 fF less
+* before the high one reaches 8.08 (-0.0015 a fF)
 XCT1  B7 VSS sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
-XCT2  B7 VSS sky130_fd_pr__cap_mim_m3_1 w=13.83 l=13.83
+XCT2  B7 VSS sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69
 .ends corr_bank
