@@ -160,11 +160,11 @@ def readout_amp(d):
 
 def fit_q_open(p):
     """The charge the window's channel takes from B as it opens, from the quiet copy of sw_p:
-    Z from VREF behind the stand-in R_Z, B from the RST fall's step; the model without that
-    charge against B's measured level just before the close, times C_B."""
+    Z from the quiet multiplier (its G_Z, curvature, capacitance and V_Z0), B from the RST
+    fall's step; the model without that charge against B's measured level just before the
+    close, times C_B."""
     from dataclasses import replace
-    q = replace(p, g_z=1.0 / decks.RZ_STAND_IN, g_z2=0.0, c_zm=0.0, v_z0=0.0, q_open=0.0,
-                i_leak=0.0, g_leak=0.0)
+    q = replace(p, q_open=0.0, i_leak=0.0, g_leak=0.0)
     w = mc.Window(decks.T_WQ, decks.W_CAPTURE)
     t = mc.grid(w)
     _, before, _ = mc.capture(q, t, np.zeros_like(t), [w], p.rst_step)

@@ -25,8 +25,9 @@ are wrdata records (meas/records.py reads them). The decks:
                 an AC current source at Z, Z open at DC), inputs terminated by their 50 ohm sources
   sw_g          the window switch's conductance g(t) through a capture's window, Z and B held by
                 ideal sources 10 mV apart in two copies (the edges' injection cancels)
-  sw_p          the switch with the bank and the amp: the pedestal steps of a quiet capture, and
-                the close step at B with Z at VREF +/- 10 mV (its dependence on V_B)
+  sw_p          the switch with the bank and the amp, Z driven by the quiet multiplier: the
+                pedestal steps of a quiet capture, and the close step at B with Z offset by
+                +/- 10 mV from its open level (its dependence on V_B)
   sw_c          capacitances by ramps: all that B holds (short, long range), the Z side of the
                 switch with the window closed and all that a current into Z charges with it open;
                 .op: the range gate's conductance and the hold leakage at B
@@ -44,7 +45,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CORR_TOP = ROOT / "spice" / "corr_top.spice"
 
 DV = 0.01            # V: the offsets of Z or B that the switch decks difference
-RZ_STAND_IN = 175.0  # ohm: R_Z behind the ideal Z source of sw_p (1 / G_Z at tt, multam)
 PERIODS = 8          # carrier periods averaged in mult_fNNNN
 SETTLE = 1.0e-9      # s: start of the average (after the sources start)
 # noise sweeps: 1 kHz to 20 GHz, 20 points a decade
@@ -353,10 +353,19 @@ def sw_g(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def _sw_mult(c, offset):
+    """Z's source of a sw_p copy: the quiet multiplier as the IP joins it (_mult_copy), its Z
+    through a DC offset to the switch's Z (zs), its corr_bias's IBA into the copy's amp."""
+    lines = [ln for ln in _quiet_mult(c) if not ln.startswith(f"VIBA{c} ")
+             and "corr_amp's diode" not in ln]
+    return lines + [f"VOFF{c} zs{c} z{c} dc {offset}"]
+
+
 def sw_p(header, netlist):
-    """Deck of the pedestals: copy q, a quiet capture (Z at VREF behind the R_Z stand-in, RST
-    then a capture window 20 ns later); copies pp, pm, Z at VREF +/- DV behind R_Z, RST, then a
-    40 ns window that settles B to Z before it closes: the close step's dependence on V_B."""
+    """Deck of the pedestals, Z driven by the quiet multiplier: copy q, a quiet capture (RST,
+    then a capture window 20 ns later); copies pp, pm, Z offset by +/- DV from its open level,
+    RST, then a 40 ns window that settles B to Z before it closes: the close step's dependence
+    on V_B."""
     t_rise, t_fall = T_RST
     rst = (f"PWL(0 0 {t_rise - 0.1e-9:.6e} 0 {t_rise + 0.1e-9:.6e} {{vdd}} "
            f"{t_fall - 0.1e-9:.6e} {{vdd}} {t_fall + 0.1e-9:.6e} 0)")
@@ -364,23 +373,20 @@ def sw_p(header, netlist):
                    "V_B", header, netlist),
              "*---------------------------------------------------------------- params",
              f".param dv = {DV}",
-             f"* R_Z stand-in behind the ideal Z source (1 / G_Z at tt, multam)",
-             f".param rz = {RZ_STAND_IN}",
              "*---------------------------------------------------------------- sources, DUT",
-             "VDD vdd 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
+             "VDD vdd 0 {vdd}", "VDDM vddm 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
              "VEN en 0 {vdd}", "VSEL sel 0 0",
              "* RST from 50 ohm, 200 ps edges: high 2 to 42 ns",
              f"VRST rsts 0 {rst}",
              "RRST rsts rst 50"]
-    for c, level, width in (("q", "{vref}", W_CAPTURE), ("pp", "{vref+dv}", W_LONG),
-                            ("pm", "{vref-dv}", W_LONG)):
-        lines += [f"* copy {c}: Z source at {level.strip('{}')} behind rz",
-                  f"VZ{c} zs{c} 0 {level}",
-                  f"RZ{c} zs{c} z{c} {{rz}}",
+    for c, offset, width in (("q", "0", W_CAPTURE), ("pp", "{dv}", W_LONG),
+                             ("pm", "{-dv}", W_LONG)):
+        lines += [f"* copy {c}: Z from the multiplier, offset {offset.strip('{}')}",
+                  *_sw_mult(c, offset),
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_WQ, width)}",
                   f"RWIN{c} wins{c} win{c} 50",
-                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst sel 0 vdd 0 corr_sw",
-                  *_bank_amp(c)]
+                  f"XSW{c} zs{c} b{c} b7{c} vref win{c} en rst sel 0 vdd 0 corr_sw",
+                  *[ln for ln in _bank_amp(c) if not ln.startswith(f"IBA{c} ")]]
     t_close_q = T_WQ + W_CAPTURE
     t_close_p = T_WQ + W_LONG
     lines += ["*---------------------------------------------------------------- probes",
