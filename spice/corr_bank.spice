@@ -3,8 +3,8 @@
 * C_U: 2 x 2 sub-units of w=l=23.57 um (the kit's generator clips w and l at 30 um):
 *   4 x 1.1253 pF = 4.5011 pF at tt in ngspice (the kit model signoff loads,
 *   2 fF/um2 x (w + 0.15)^2; bench bank_cell at tt on this schematic), against 4.5030 pF of the
-*   single 47.3 um unit it replaces (-0.04%). With R_Z + R_S + R_on ~ 0.75 kOhm it sets
-*   tau_c = 3.5 ns; 8 C_U = 36 pF (budget 40 pF). Each sub-unit is its own instance so that each
+*   single 47.3 um unit it replaces (-0.04%). With R_Z + R_S + R_on ~ 0.74 kOhm it sets
+*   tau_c = 3.64 ns at tt (sw_cell); 8 C_U = 36 pF (budget 40 pF). Each sub-unit is its own instance so that each
 *   takes its own mismatch draw.
 * B7 = 7 C_U + a trim unit C_T that makes the long-range total 8x the short-range total with
 * B's parasitics included (review finding R2), set on swreset's bank_ratio (quasi-static, .ac at

@@ -10,10 +10,10 @@
 * ports and are in corr_top.spice, not here: Magic extracts no DNW diode, so LVS would find them
 * in the schematic only. The pocket's drawn areas are in build/layout/corr_sw.pockets.
 * Junctions: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um), one strip per side.
-* rs_l: length of R_S (res_generic_po, w = 2 um, 24.8 Ohm/um at tt): 21.4 um = 531 Ohm, so
-* that R_Z (150 Ohm, the multiplier) + R_S + R_on (30 Ohm at tt, sw_cell on the extracted cell)
-* ~ 0.71 kOhm with C_U and the parasitics of B and of the window's far side (~4.9 pF) gives
-* tau_c = 3.5 ns.
+* rs_l: length of R_S (res_generic_po, w = 2 um, 24.8 Ohm/um at tt): 21.4 um = 531 Ohm, set
+* when R_Z was taken as 150 Ohm; with the multiplier's own R_Z (178 Ohm at tt) + R_S + R_on
+* (29 Ohm) ~ 0.74 kOhm, C_U and the parasitics of B and of the window's far side give tau_c =
+* 3.64 / 4.71 / 2.89 ns at tt / ss_cold / ff_hot (sw_cell at commit c7babf4).
 * rs_k: XRSA's share of rs_l, the resistor left in the long range's path.
 .subckt corr_sw Z B B7 VREF WIN EN RST SEL PD VDD VSS rs_l=21.4 rs_k=0.3
 * ---- series resistor R_S, in two parts ----

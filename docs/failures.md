@@ -301,3 +301,28 @@ entry; the whole run is in the README's results.
     template's amplitude through and past the exit (entry's figures in spice/corr_mult.spice),
     and the model fits that compression; the own rows triode_i1 to i4 hold the cores at -20 mV or
     better.
+
+## Repairs of the fourth review
+
+41. **B floated until the first RST.** Seen: at the operating point after power-up, before any
+    RST, B sat at 1.247 V and OUT at 1.715 V, so VREF sank 20.5 uA through R_F + R_G (the review
+    of commit d2f811d). Cause: corr_sw's reset gate followed RST alone, and nothing held B while
+    PD was high. Fix: a NOR2 of RST and PD drives the reset gate (and gates the window), so B sits
+    at VREF through power-down; OUT stays within 0.349 to 0.862 V from PD's fall to the first RST
+    at ss_cold (wakeup records at commit 0154e80), and the power-down current reads 0.827 uA at
+    ff_hot (pdcurrent, same commit).
+42. **The bank ratio's ramp read the range gate.** Seen: swreset's bank_ratio spanned 7.914 to
+    8.069 over the crossings and missed 7.92 at ss_cold_rclow (docs/crossings.md). Cause: the
+    1e6 V/s ramp on B charged B7 through the range gate, whose R_on grows along the ramp, so B7
+    fell further and further behind and the ramp read c_long 0.14 pF low at tt and 0.47 pF low
+    at ss_cold against an .ac at 1 MHz (copy 3 alone on signoff's netlists of commit ea8758c; a
+    1e5 V/s ramp read within 0.04 pF of the .ac); the error grew where the gate is weakest (ss,
+    1.71 V). What is left is the cap corner, which moves the MIMs by +/-12% but not B's switch
+    and amp parasitics. Fix: swreset reads B's capacitances by .ac at 1 MHz, and C_T is centred
+    on that reading (1.516 -> 1.360 pF): 7.946 to 8.052 over the corners and crossings (swreset
+    at commit 6534a28), 14 fF of margin at B on the low side and 19 fF on the high side.
+43. **A 20 mV step at Z read R_Z off its curve.** Seen: with Z driven by the multiplier, sw_cell
+    read tau_c 3.82 ns at tt and R_Z 195 ohm against 175 ohm from multam's G_Z. Cause: Z's output
+    resistance grows with V_Z, about 10% over the first 20 mV up, and the step took Z that far.
+    Fix: a 5 mV current step, the scale of a capture's signal at B: tau_c 3.64 ns, R_Z 178 ohm at
+    tt (sw_cell at commit c7babf4).
