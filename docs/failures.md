@@ -326,3 +326,11 @@ entry; the whole run is in the README's results.
     resistance grows with V_Z, about 10% over the first 20 mV up, and the step took Z that far.
     Fix: a 5 mV current step, the scale of a capture's signal at B: tau_c 3.64 ns, R_Z 178 ohm at
     tt (sw_cell at commit c7babf4).
+44. **tau_c passes 5 ns at the hot slow crossing.** Seen: with Z driven by the multiplier,
+    sw_cell reads tau_c 5.15 ns at ss_hot_lv (ss, 1.71 V, 85 C, res and cap high) against the
+    5 ns bar, and 2.89 ns at ff_hot against 2.8 ns (sw_cell at commit 6534a28, on build/crossings
+    for the crossing). Cause: R_Z (155 to 232 ohm), R_S (483 to 652 ohm), R_on (24 to 49 ohm) and
+    C at B all rise together from ff_hot to ss_hot_lv, 1.78:1 in all, against the row's 5 / 2.8 =
+    1.79:1; the ideal 150 ohm had hidden R_Z's share. Not mended: scaling R_S alone fits both ends
+    only for a shortening of 4.2% to 4.3% (no margin), and a wider window gate lowers R_on's
+    spread at the cost of capacitance at B, which the bank's trim and the pedestals pay for.
