@@ -28,8 +28,9 @@ are wrdata records (meas/records.py reads them). The decks:
   sw_p          the switch with the bank and the amp, Z driven by the quiet multiplier: the
                 pedestal steps of a quiet capture, and the close step at B with Z offset by
                 +/- 10 mV from its open level (its dependence on V_B)
-  sw_c          capacitances by ramps: all that B holds (short, long range), the Z side of the
-                switch with the window closed and all that a current into Z charges with it open;
+  sw_c          capacitances: all that B holds (short, long range; .ac at 1 MHz); by ramps, the
+                Z side of the switch with the window closed and all that a current into Z
+                charges with it open;
                 .op: the range gate's conductance and the hold leakage at B
   sw_noise      .noise of the switches: the series noise of R_S and the window gate (window on,
                 input-referred to the source at Z), and the reset switch's noise at B (reset on)
@@ -420,28 +421,31 @@ def sw_p(header, netlist):
 
 
 def sw_c(header, netlist):
-    """Deck of the capacitances (ramps at 1e6 V/s) and of the range gate and hold leakage (.op):
-    cb: B ramped, SEL low then high: all that B holds, short and long range (bank, switches,
-        amp, estimates);
+    """Deck of the capacitances and of the range gate and hold leakage (.op):
+    cs, cl: B driven by .ac at 1 MHz, SEL low (cs) and high (cl): all that B holds, short and
+        long range (bank, switches, amp, estimates), quasi-static as swreset reads them (a ramp
+        on B reads c_long low through the range gate's R_on, which grows along it);
     cz: Z ramped, the window closed then open (B with the bank and amp): the Z side of the
         switch, then all that a current into Z charges;
     rp, rm: SEL high, B at VREF +/- DV, B7 at VREF: the range gate's conductance;
     kp, km: window closed, B at VREF +/- DV: the leakage from B and its slope."""
     ramp = (f"PWL(0 {{vref}} 10n {{vref}} 40n {{vref+30e-9*{SLOPE:g}}} 60n {{vref}} 70n {{vref}} "
             f"100n {{vref+30e-9*{SLOPE:g}}})")
-    step = "PWL(0 0 50n 0 50.1n {vdd})"
     lines = [_head("model block sw_c: capacitances at B and Z, range gate, hold leakage",
                    header, netlist),
              "*---------------------------------------------------------------- params",
              f".param dv = {DV}",
              "*---------------------------------------------------------------- sources, DUT",
              "VDD vdd 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
-             "* copy cb: B ramped; SEL steps high at 50 ns as the sequencer's bridge drives it",
-             "VZcb zcb 0 {vref}",
-             f"VBcb bcb 0 {ramp}",
-             f"VSELcb selcb 0 {step}",
-             "XSWcb zcb bcb b7cb vref 0 vdd 0 selcb 0 vdd 0 corr_sw",
-             *_bank_amp("cb"),
+             "* copies cs, cl: B at VREF with an ac drive, SEL low (short) and high (long)",
+             "VZcs zcs 0 {vref}",
+             "VBcs bcs 0 dc {vref} ac 1",
+             "XSWcs zcs bcs b7cs vref 0 vdd 0 0 0 vdd 0 corr_sw",
+             *_bank_amp("cs"),
+             "VZcl zcl 0 {vref}",
+             "VBcl bcl 0 dc {vref} ac 1",
+             "XSWcl zcl bcl b7cl vref 0 vdd 0 vdd 0 vdd 0 corr_sw",
+             *_bank_amp("cl"),
              "* copy cz: Z ramped; WIN steps high at 50 ns from 50 ohm; B floats on the bank",
              f"VZcz zcz 0 {ramp}",
              "VWINcz winscz 0 PWL(0 0 49.9n 0 50.1n {vdd})",
@@ -458,7 +462,7 @@ def sw_c(header, netlist):
                   f"VZ{c} z{c} 0 {{vref}}", f"VB{c} b{c} 0 {{vref{sign}dv}}",
                   f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 0 0 vdd 0 corr_sw"]
     lines += ["*---------------------------------------------------------------- probes",
-              ".save i(vbcb) i(vzcz) i(vb7rp) i(vb7rm) i(vbkp) i(vbkm)",
+              ".save i(vbcs) i(vbcl) i(vzcz) i(vb7rp) i(vb7rm) i(vbkp) i(vbkm)",
               "*---------------------------------------------------------------- control",
               ".control",
               "* 1. .op at t = 0: range gate and leakage copies",
@@ -469,18 +473,18 @@ def sw_c(header, netlist):
               'echo "fig g_range_ms = $&g_range_ms"',
               'echo "fig ileak_pa = $&ileak_pa"',
               'echo "fig gleak_ps = $&gleak_ps"',
-              "* 2. the ramps",
-              "tran 10e-12 100e-9 0 50e-12",
-              "meas tran ibs avg i(vbcb) from=25n to=40n > /dev/null",
-              "meas tran ibl avg i(vbcb) from=85n to=100n > /dev/null",
-              "meas tran izc avg i(vzcz) from=25n to=40n > /dev/null",
-              "meas tran izo avg i(vzcz) from=88n to=100n > /dev/null",
-              f"let c_short_pf = -ibs/{SLOPE:g}*1e12",
-              f"let c_long_pf = -ibl/{SLOPE:g}*1e12",
-              f"let c_zsw_pf = -izc/{SLOPE:g}*1e12",
-              f"let c_open_pf = -izo/{SLOPE:g}*1e12",
+              "* 2. all that B holds: C = Im(I) / omega at 1 MHz",
+              "ac lin 1 1e6 1e6",
+              "let c_short_pf = -imag(i(vbcs))/(2*pi*1e6)*1e12",
+              "let c_long_pf = -imag(i(vbcl))/(2*pi*1e6)*1e12",
               'echo "fig c_short_pf = $&c_short_pf"',
               'echo "fig c_long_pf = $&c_long_pf"',
+              "* 3. the ramp on Z",
+              "tran 10e-12 100e-9 0 50e-12",
+              "meas tran izc avg i(vzcz) from=25n to=40n > /dev/null",
+              "meas tran izo avg i(vzcz) from=88n to=100n > /dev/null",
+              f"let c_zsw_pf = -izc/{SLOPE:g}*1e12",
+              f"let c_open_pf = -izo/{SLOPE:g}*1e12",
               'echo "fig c_zsw_pf = $&c_zsw_pf"',
               'echo "fig c_open_pf = $&c_open_pf"',
               ".endc", ".end"]

@@ -59,7 +59,7 @@ same nets of the block that owns them:
 | c (compression) | mult_f4350, mult_f4350_a50, _a25, _a10 | K at 100, 50, 25, 10 mV of template, least squares |
 | A_m with Z held (printed only) | mult_f4350 | two more copies, Z itself held (multam's definition) |
 | g(t), R_S, R_on | sw_g | Z and B held 10 mV apart in two copies, WIN from 50 ohm with 200 ps edges; the difference of the currents; other widths from its edges and its middle value; two more copies with SEL high give the long range's g(t) |
-| C_B, C_long, Z side, channel | sw_c | ramps of 1e6 V/s at B (range off, on) and at Z (window closed, open) |
+| C_B, C_long, Z side, channel | sw_c | .ac at 1 MHz at B (range off, on); ramps of 1e6 V/s at Z (window closed, open) |
 | g_R, I_L0, g_L | sw_c | .op: range gate on, B at VREF +/- 10 mV; window closed, B at VREF +/- 10 mV |
 | pedestals, q_open, k_close | sw_p | a quiet capture, Z driven by the quiet multiplier (four corr_term from 50 ohm, corr_mult, corr_bias, whose IBA feeds the amp): steps at RST's fall, the opening, the close; a 40 ns window with Z offset +/- 10 mV from its open level: the close step against V_B |
 | G, offset, f_3dB | amp | corr_amp at a gain of 4 with 2 pF |
