@@ -206,7 +206,8 @@ cut mcon [expr {$dx1+0.2}] [expr {$dy1-0.115}] [expr {$dx2-0.2}] [expr {$dy1+0.0
 cut mcon [expr {$cWP-2.5}] [expr {$yP-3.415}] [expr {$cGP+4.4}] [expr {$yP-3.245}]
 
 # ================= logic (standard threshold) =================
-# columns: IR0 IR1 (NOR2) IR2 | ND3 ND2 ND1 | IG1 IG2 | IS2 IS1; PMOS tops at yLPt, NMOS bottoms at yLNb
+# columns: IR0 IR1 (NOR2) IR2 | ND3 ND2 ND1 | IG1 IG2 | IS2 IS1;
+# PMOS tops at yLPt, NMOS bottoms at yLNb
 set yLNb -26.5
 set yA -19.2; set yBt -19.9
 # name cx | P: name w(finger) nf | N: name w x-offset
