@@ -25,10 +25,12 @@ are wrdata records (meas/records.py reads them). The decks:
                 an AC current source at Z, Z open at DC), inputs terminated by their 50 ohm sources
   sw_g          the window switch's conductance g(t) through a capture's window, Z and B held by
                 ideal sources 10 mV apart in two copies (the edges' injection cancels)
-  sw_p          the switch with the bank and the amp: the pedestal steps of a quiet capture, and
-                the close step at B with Z at VREF +/- 10 mV (its dependence on V_B)
-  sw_c          capacitances by ramps: all that B holds (short, long range), the Z side of the
-                switch with the window closed and all that a current into Z charges with it open;
+  sw_p          the switch with the bank and the amp, Z driven by the quiet multiplier: the
+                pedestal steps of a quiet capture, and the close step at B with Z offset by
+                +/- 10 mV from its open level (its dependence on V_B)
+  sw_c          capacitances: all that B holds (short, long range; .ac at 1 MHz); by ramps, the
+                Z side of the switch with the window closed and all that a current into Z
+                charges with it open;
                 .op: the range gate's conductance and the hold leakage at B
   sw_noise      .noise of the switches: the series noise of R_S and the window gate (window on,
                 input-referred to the source at Z), and the reset switch's noise at B (reset on)
@@ -44,7 +46,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CORR_TOP = ROOT / "spice" / "corr_top.spice"
 
 DV = 0.01            # V: the offsets of Z or B that the switch decks difference
-RZ_STAND_IN = 175.0  # ohm: R_Z behind the ideal Z source of sw_p (1 / G_Z at tt, multam)
 PERIODS = 8          # carrier periods averaged in mult_fNNNN
 SETTLE = 1.0e-9      # s: start of the average (after the sources start)
 # noise sweeps: 1 kHz to 20 GHz, 20 points a decade
@@ -128,7 +129,7 @@ def _mult_copy(c, echo_p, echo_n, tmpl_p, tmpl_n, path=False):
     B of which the hold then takes: Z sees at twice the carrier what it sees in a capture."""
     far = f"bl{c}" if path else f"z{c}"
     load = ([f"* Z into a window path, window on (WIN, EN high, RST low), short range",
-             f"XSWL{c} z{c} bl{c} b7l{c} vref vdd vdd 0 0 vdd 0 corr_sw"] if path else [])
+             f"XSWL{c} z{c} bl{c} b7l{c} vref vdd vdd 0 0 0 vdd 0 corr_sw"] if path else [])
     return [
         f"* copy {c}: 50 ohm sources",
         f"VEP{c} sep{c} 0 {echo_p}",
@@ -325,7 +326,7 @@ def sw_g(header, netlist):
                   f"VB{c} b{c} 0 {{vref}}",
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_G, W_CAPTURE)}",
                   f"RWIN{c} wins{c} win{c} 50",
-                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst {sel} vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst {sel} 0 vdd 0 corr_sw"]
     t_mid = T_G + W_CAPTURE / 2
     lines += ["*---------------------------------------------------------------- probes",
               ".save i(vbgp) i(vbgm) i(vblp) i(vblm) v(xswgp.ns) v(xswgm.ns)",
@@ -353,10 +354,19 @@ def sw_g(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def _sw_mult(c, offset):
+    """Z's source of a sw_p copy: the quiet multiplier as the IP joins it (_mult_copy), its Z
+    through a DC offset to the switch's Z (zs), its corr_bias's IBA into the copy's amp."""
+    lines = [ln for ln in _quiet_mult(c) if not ln.startswith(f"VIBA{c} ")
+             and "corr_amp's diode" not in ln]
+    return lines + [f"VOFF{c} zs{c} z{c} dc {offset}"]
+
+
 def sw_p(header, netlist):
-    """Deck of the pedestals: copy q, a quiet capture (Z at VREF behind the R_Z stand-in, RST
-    then a capture window 20 ns later); copies pp, pm, Z at VREF +/- DV behind R_Z, RST, then a
-    40 ns window that settles B to Z before it closes: the close step's dependence on V_B."""
+    """Deck of the pedestals, Z driven by the quiet multiplier: copy q, a quiet capture (RST,
+    then a capture window 20 ns later); copies pp, pm, Z offset by +/- DV from its open level,
+    RST, then a 40 ns window that settles B to Z before it closes: the close step's dependence
+    on V_B."""
     t_rise, t_fall = T_RST
     rst = (f"PWL(0 0 {t_rise - 0.1e-9:.6e} 0 {t_rise + 0.1e-9:.6e} {{vdd}} "
            f"{t_fall - 0.1e-9:.6e} {{vdd}} {t_fall + 0.1e-9:.6e} 0)")
@@ -364,23 +374,20 @@ def sw_p(header, netlist):
                    "V_B", header, netlist),
              "*---------------------------------------------------------------- params",
              f".param dv = {DV}",
-             f"* R_Z stand-in behind the ideal Z source (1 / G_Z at tt, multam)",
-             f".param rz = {RZ_STAND_IN}",
              "*---------------------------------------------------------------- sources, DUT",
-             "VDD vdd 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
+             "VDD vdd 0 {vdd}", "VDDM vddm 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
              "VEN en 0 {vdd}", "VSEL sel 0 0",
              "* RST from 50 ohm, 200 ps edges: high 2 to 42 ns",
              f"VRST rsts 0 {rst}",
              "RRST rsts rst 50"]
-    for c, level, width in (("q", "{vref}", W_CAPTURE), ("pp", "{vref+dv}", W_LONG),
-                            ("pm", "{vref-dv}", W_LONG)):
-        lines += [f"* copy {c}: Z source at {level.strip('{}')} behind rz",
-                  f"VZ{c} zs{c} 0 {level}",
-                  f"RZ{c} zs{c} z{c} {{rz}}",
+    for c, offset, width in (("q", "0", W_CAPTURE), ("pp", "{dv}", W_LONG),
+                             ("pm", "{-dv}", W_LONG)):
+        lines += [f"* copy {c}: Z from the multiplier, offset {offset.strip('{}')}",
+                  *_sw_mult(c, offset),
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_WQ, width)}",
                   f"RWIN{c} wins{c} win{c} 50",
-                  f"XSW{c} z{c} b{c} b7{c} vref win{c} en rst sel vdd 0 corr_sw",
-                  *_bank_amp(c)]
+                  f"XSW{c} zs{c} b{c} b7{c} vref win{c} en rst sel 0 vdd 0 corr_sw",
+                  *[ln for ln in _bank_amp(c) if not ln.startswith(f"IBA{c} ")]]
     t_close_q = T_WQ + W_CAPTURE
     t_close_p = T_WQ + W_LONG
     lines += ["*---------------------------------------------------------------- probes",
@@ -414,45 +421,48 @@ def sw_p(header, netlist):
 
 
 def sw_c(header, netlist):
-    """Deck of the capacitances (ramps at 1e6 V/s) and of the range gate and hold leakage (.op):
-    cb: B ramped, SEL low then high: all that B holds, short and long range (bank, switches,
-        amp, estimates);
+    """Deck of the capacitances and of the range gate and hold leakage (.op):
+    cs, cl: B driven by .ac at 1 MHz, SEL low (cs) and high (cl): all that B holds, short and
+        long range (bank, switches, amp, estimates), quasi-static as swreset reads them (a ramp
+        on B reads c_long low through the range gate's R_on, which grows along it);
     cz: Z ramped, the window closed then open (B with the bank and amp): the Z side of the
         switch, then all that a current into Z charges;
     rp, rm: SEL high, B at VREF +/- DV, B7 at VREF: the range gate's conductance;
     kp, km: window closed, B at VREF +/- DV: the leakage from B and its slope."""
     ramp = (f"PWL(0 {{vref}} 10n {{vref}} 40n {{vref+30e-9*{SLOPE:g}}} 60n {{vref}} 70n {{vref}} "
             f"100n {{vref+30e-9*{SLOPE:g}}})")
-    step = "PWL(0 0 50n 0 50.1n {vdd})"
     lines = [_head("model block sw_c: capacitances at B and Z, range gate, hold leakage",
                    header, netlist),
              "*---------------------------------------------------------------- params",
              f".param dv = {DV}",
              "*---------------------------------------------------------------- sources, DUT",
              "VDD vdd 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
-             "* copy cb: B ramped; SEL steps high at 50 ns as the sequencer's bridge drives it",
-             "VZcb zcb 0 {vref}",
-             f"VBcb bcb 0 {ramp}",
-             f"VSELcb selcb 0 {step}",
-             "XSWcb zcb bcb b7cb vref 0 vdd 0 selcb vdd 0 corr_sw",
-             *_bank_amp("cb"),
+             "* copies cs, cl: B at VREF with an ac drive, SEL low (short) and high (long)",
+             "VZcs zcs 0 {vref}",
+             "VBcs bcs 0 dc {vref} ac 1",
+             "XSWcs zcs bcs b7cs vref 0 vdd 0 0 0 vdd 0 corr_sw",
+             *_bank_amp("cs"),
+             "VZcl zcl 0 {vref}",
+             "VBcl bcl 0 dc {vref} ac 1",
+             "XSWcl zcl bcl b7cl vref 0 vdd 0 vdd 0 vdd 0 corr_sw",
+             *_bank_amp("cl"),
              "* copy cz: Z ramped; WIN steps high at 50 ns from 50 ohm; B floats on the bank",
              f"VZcz zcz 0 {ramp}",
              "VWINcz winscz 0 PWL(0 0 49.9n 0 50.1n {vdd})",
              "RWINcz winscz wincz 50",
-             "XSWcz zcz bcz b7cz vref wincz vdd 0 0 vdd 0 corr_sw",
+             "XSWcz zcz bcz b7cz vref wincz vdd 0 0 0 vdd 0 corr_sw",
              *_bank_amp("cz")]
     for c, sign in (("rp", "+"), ("rm", "-")):
         lines += [f"* copy {c}: range gate on, B at VREF {sign} dv, B7 at VREF",
                   f"VZ{c} z{c} 0 {{vref}}", f"VB{c} b{c} 0 {{vref{sign}dv}}",
                   f"VB7{c} b7{c} 0 {{vref}}",
-                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 vdd vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 vdd 0 vdd 0 corr_sw"]
     for c, sign in (("kp", "+"), ("km", "-")):
         lines += [f"* copy {c}: window closed, short range, B at VREF {sign} dv",
                   f"VZ{c} z{c} 0 {{vref}}", f"VB{c} b{c} 0 {{vref{sign}dv}}",
-                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 0 vdd 0 corr_sw"]
+                  f"XSW{c} z{c} b{c} b7{c} vref 0 vdd 0 0 0 vdd 0 corr_sw"]
     lines += ["*---------------------------------------------------------------- probes",
-              ".save i(vbcb) i(vzcz) i(vb7rp) i(vb7rm) i(vbkp) i(vbkm)",
+              ".save i(vbcs) i(vbcl) i(vzcz) i(vb7rp) i(vb7rm) i(vbkp) i(vbkm)",
               "*---------------------------------------------------------------- control",
               ".control",
               "* 1. .op at t = 0: range gate and leakage copies",
@@ -463,18 +473,18 @@ def sw_c(header, netlist):
               'echo "fig g_range_ms = $&g_range_ms"',
               'echo "fig ileak_pa = $&ileak_pa"',
               'echo "fig gleak_ps = $&gleak_ps"',
-              "* 2. the ramps",
-              "tran 10e-12 100e-9 0 50e-12",
-              "meas tran ibs avg i(vbcb) from=25n to=40n > /dev/null",
-              "meas tran ibl avg i(vbcb) from=85n to=100n > /dev/null",
-              "meas tran izc avg i(vzcz) from=25n to=40n > /dev/null",
-              "meas tran izo avg i(vzcz) from=88n to=100n > /dev/null",
-              f"let c_short_pf = -ibs/{SLOPE:g}*1e12",
-              f"let c_long_pf = -ibl/{SLOPE:g}*1e12",
-              f"let c_zsw_pf = -izc/{SLOPE:g}*1e12",
-              f"let c_open_pf = -izo/{SLOPE:g}*1e12",
+              "* 2. all that B holds: C = Im(I) / omega at 1 MHz",
+              "ac lin 1 1e6 1e6",
+              "let c_short_pf = -imag(i(vbcs))/(2*pi*1e6)*1e12",
+              "let c_long_pf = -imag(i(vbcl))/(2*pi*1e6)*1e12",
               'echo "fig c_short_pf = $&c_short_pf"',
               'echo "fig c_long_pf = $&c_long_pf"',
+              "* 3. the ramp on Z",
+              "tran 10e-12 100e-9 0 50e-12",
+              "meas tran izc avg i(vzcz) from=25n to=40n > /dev/null",
+              "meas tran izo avg i(vzcz) from=88n to=100n > /dev/null",
+              f"let c_zsw_pf = -izc/{SLOPE:g}*1e12",
+              f"let c_open_pf = -izo/{SLOPE:g}*1e12",
               'echo "fig c_zsw_pf = $&c_zsw_pf"',
               'echo "fig c_open_pf = $&c_open_pf"',
               ".endc", ".end"]
@@ -493,11 +503,11 @@ def sw_noise(header, netlist):
              "VDD vdd 0 {vdd}", "VREF vref 0 {vref}", "VPD pd 0 0",
              "* copy n1: window on (WIN, EN high, RST low), short range",
              "VZn1 zn1 0 dc {vref} ac 1",
-             "XSWn1 zn1 bn1 b7n1 vref vdd vdd 0 0 vdd 0 corr_sw",
+             "XSWn1 zn1 bn1 b7n1 vref vdd vdd 0 0 0 vdd 0 corr_sw",
              *_bank_amp("n1"),
              "* copy n2: reset on (RST high), window gated off by it",
              "VZn2 zn2 0 dc {vref} ac 1",
-             "XSWn2 zn2 bn2 b7n2 vref vdd vdd vdd 0 vdd 0 corr_sw",
+             "XSWn2 zn2 bn2 b7n2 vref vdd vdd vdd 0 0 vdd 0 corr_sw",
              *_bank_amp("n2"),
              "*---------------------------------------------------------------- probes",
              "* the noise vectors",
