@@ -72,7 +72,7 @@ XTTN tn tnh tnl vss corr_term
 XMULT eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vdd vss corr_mult
 XBIAS iref pd vref vfh vfl vgh vgl iba vdd vss corr_bias
 CWZ  z vss 10f
-CJZ  z vdd 43.1f
+CJZ  z vdd 37.0f
 IIREF2 0 iref2 dc {iref_ua*1u}
 VIBA2 iba2 0 dc 0.8
 RSEP2 ep2 0 50
@@ -86,7 +86,7 @@ XTTN2 tn2 tnh2 tnl2 vss corr_term
 XMULT2 eph2 epl2 enh2 enl2 tph2 tpl2 tnh2 tnl2 vfh2 vfl2 vgh2 vgl2 z2 vdd vss corr_mult
 XBIAS2 iref2 pd vref vfh2 vfl2 vgh2 vgl2 iba2 vdd vss corr_bias
 CWZ2 z2 vss 10f
-CJZ2 z2 vdd 43.1f
+CJZ2 z2 vdd 37.0f
 
 *----------------------------------------------------------------
 * probes

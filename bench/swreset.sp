@@ -88,7 +88,7 @@ XTTN tn tnh tnl vss corr_term
 XMULT eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vdd vss corr_mult
 XBIAS iref pd vref vfh vfl vgh vgl iba vdd vss corr_bias
 CWZ  z vss 10f
-CJZ  z vdd 43.1f
+CJZ  z vdd 37.0f
 * copy 2 without the bank: what B sees besides C_U (window closed, RST low)
 XSW2 z2 b2 b72 vref 0 vdd 0 sel2 pd vdd vss corr_sw
 XAMP2 b2 out2 vref iba2 pd vdd vss corr_amp

@@ -48,7 +48,7 @@ XBIAS iref pd vref vfh vfl vgh vgl iba vdd 0 corr_bias
 CWG5 tph 0 3f
 CWG6 tpl 0 3f
 CWZ  z 0 10f
-CJZ  z vdd 43.1f
+CJZ  z vdd 37.0f
 RZ   z vref 1e12
 
 *---- probes ----

@@ -1,6 +1,7 @@
 """Known answers of the model's equations (model/correlator.py, model/detection.py) and the
 refusal of garbled or missing block results (model/blocks.py, model/decks.py)."""
 import math
+import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -398,3 +399,29 @@ def test_estimates_come_from_corr_top(tmp_path):
     empty.write_text("* no estimates\n")
     with pytest.raises(ValueError):
         decks.estimates(empty)
+
+
+def bench_estimates(text):
+    """{capacitor name: value} of the CW* and CJ* lines of a bench deck."""
+    return {m.group(1): m.group(2) for m in
+            re.finditer(r"(?m)^(C[WJ]\w*)\s+\S+\s+\S+\s+(\S+)", text)}
+
+
+def test_benches_copy_corr_tops_estimates():
+    """A block bench that places one of corr_top's route or junction estimates beside its block
+    (a copy may add one digit to the name) carries corr_top's value."""
+    top = {name: value for name, _, _, value in decks.estimates()}
+    copies = 0
+    for deck in sorted((Path(__file__).parents[1] / "bench").glob("*.sp")):
+        for name, value in bench_estimates(deck.read_text()).items():
+            base = name if name in top else name[:-1] if name[-1].isdigit() else None
+            if base in top:
+                copies += 1
+                assert value == top[base], f"{deck.name}: {name} {value}, corr_top {top[base]}"
+    assert copies >= 4
+
+
+def test_bench_estimate_check_sees_a_stale_copy():
+    top = {name: value for name, _, _, value in decks.estimates()}
+    stale = bench_estimates("CJZ2 z2 vdd 43.1f\nCWIN win 0 {cin}\n")
+    assert stale["CJZ2"] != top["CJZ"] and "CWIN" not in top and "CWI" not in top
