@@ -36,26 +36,28 @@ biasloop: stability of corr_bias's loops under their real load (review finding L
 .param dvref = 10m
 
 *---- sources ----
-* IBA of each copy sources into a voltage inside its compliance (corr_amp's diode in the IP)
+* IBA of each copy into corr_amp as in the IP (INP at VREF), on supplies of their own
 * copies L and U: steady
 VDDL vddl 0 {vdd}
 VREFL vrefl 0 {vref}
 IIREFL 0 irefl {iref_ua*1e-6}
-VIBAL ibal 0 0.8
+VDDAL vddal 0 {vdd}
 VDDU vddu 0 {vdd}
 VREFU vrefu 0 {vref}
 IIREFU 0 irefu {iref_ua*1e-6}
-VIBAU ibau 0 0.8
+VDDAU vddau 0 {vdd}
 * copy C: the closed block; VREF steps
 VDDC vddc 0 {vdd}
 VREFC vrefc 0 pwl(0 {vref} 50n {vref} {50n+tedge} {vref+dvref})
 IIREFC 0 irefc {iref_ua*1e-6}
-VIBAC ibac 0 0.8
+VDDAC vddac 0 {vdd}
 VPD pd 0 0
 
 *---- DUT ----
 * copy L: lower loop broken between VGL (return) and VGLS (the OTA's input); upper closed
 XBL irefl pd vrefl vfhl vfl vghl vgl ibal vddl 0 vglsl xrl xrl corr_bias_core
+XAL vrefl outal vrefl ibal pd vddal 0 corr_amp
+CLAL outal 0 2p
 XML ephl epll enhl enll tphl tpll tnhl tnll vfhl vfl vghl vgl zl vddl 0 corr_mult
 XTEPL epl ephl epll 0 corr_term
 XTENL enl enhl enll 0 corr_term
@@ -67,6 +69,8 @@ RSTPL tpl 0 {rs}
 RSTNL tnl 0 {rs}
 * copy U: upper loop broken between XR (return) and XRS (the OTA's input); lower closed
 XBU irefu pd vrefu vfhu vflu vghu vglu ibau vddu 0 vglu xru xrsu corr_bias_core
+XAU vrefu outau vrefu ibau pd vddau 0 corr_amp
+CLAU outau 0 2p
 XMU ephu eplu enhu enlu tphu tplu tnhu tnlu vfhu vflu vghu vglu zu vddu 0 corr_mult
 XTEPU epu ephu eplu 0 corr_term
 XTENU enu enhu enlu 0 corr_term
@@ -79,6 +83,8 @@ RSTNU tnu 0 {rs}
 
 * copy C: the closed block, for the line steps
 XBC irefc pd vrefc vfh vflc vgh vglc ibac vddc 0 corr_bias
+XAC vrefc outac vrefc ibac pd vddac 0 corr_amp
+CLAC outac 0 2p
 XMC ephc eplc enhc enlc tphc tplc tnhc tnlc vfh vflc vgh vglc zc vddc 0 corr_mult
 XTEPC epc ephc eplc 0 corr_term
 XTENC enc enhc enlc 0 corr_term

@@ -26,8 +26,8 @@ VDDM vddm 0 {vdd}
 VDDB vddb 0 {vdd}
 VREF vref 0 {vref}
 IIREF 0 iref {iref_ua*1e-6}
-* IBA sources into a voltage inside its compliance (corr_amp's diode in the IP)
-VIBA iba 0 0.8
+* IBA into corr_amp as in the IP (INP at VREF), on a supply of its own
+VDDA vdda 0 {vdd}
 VPD pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
 * quiet inputs: 50 ohm sources at 0 V
 RSEP ep 0 {rs}
@@ -42,6 +42,8 @@ XTTP tp tph tpl 0 corr_term
 XTTN tn tnh tnl 0 corr_term
 XM eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vddm 0 corr_mult
 XB iref pd vref vfh vfl vgh vgl iba vddb 0 corr_bias
+XA vref outa vref iba pd vdda 0 corr_amp
+CLA outa 0 2p
 
 *---- probes ----
 .save v(vgh) v(vgl) v(vfh) v(vfl) v(z) v(pd) v(tph) v(tpl) v(eph) v(epl) i(vddb) v(iref)

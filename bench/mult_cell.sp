@@ -7,12 +7,13 @@ mult_cell: A_m of the drawn corr_mult at the pins, through four corr_term, biase
 *          open-circuit operating point; continuous sines, the anti-phase copy's echo inverted.
 *   gz_ms  G_Z = -dI_Z/dV_Z into Z at the operating point (1 mV step of the Z source).
 * Two identical copies: A (in phase) and B (anti-phase). corr_mult is the signoff cell (its
-* extraction at sign-off); corr_term and corr_bias are fixtures, included as they stand.
+* extraction at sign-off); corr_term, corr_bias and corr_amp are fixtures, included as they stand.
 
 *---- include ----
 * models, corner and corr_mult are supplied by signoff
 .include $ROOT/spice/corr_term.spice
 .include $ROOT/spice/corr_bias.spice
+.include $ROOT/spice/corr_amp.spice
 
 *---- options ----
 .option method=gear
@@ -34,8 +35,9 @@ VREF vref 0 {vref}
 VPD pd 0 0
 IIREFA 0 irefa {iref_ua*1e-6}
 IIREFB 0 irefb {iref_ua*1e-6}
-VIBAA ibaa 0 0.8
-VIBAB ibab 0 0.8
+* IBA into corr_amp as in the IP (INP at VREF), on supplies of their own
+VDDAA vddaa 0 {vdd}
+VDDAB vddab 0 {vdd}
 * copy A, in phase
 VEPA sepa 0 sin(0 {2*va} {f0})
 VENA sena 0 sin(0 {-2*va} {f0})
@@ -73,6 +75,10 @@ XTTPB tpb tphB tplB 0 corr_term
 XTTNB tnb tnhB tnlB 0 corr_term
 XMB ephB eplB enhB enlB tphB tplB tnhB tnlB vfhB vflB vghB vglB zb vddmb 0 corr_mult
 XBB irefb pd vref vfhB vflB vghB vglB ibab vddbb 0 corr_bias
+XAA vref outa vref ibaa pd vddaa 0 corr_amp
+CLA outa 0 2p
+XAB vref outb vref ibab pd vddab 0 corr_amp
+CLB outb 0 2p
 CBPEPA epa 0 {cbp}
 CBPENA ena 0 {cbp}
 CBPTPA tpa 0 {cbp}

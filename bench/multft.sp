@@ -42,8 +42,8 @@ VDDB vddb 0 {vdd}
 VREF vref 0 {vref}
 VPD pd 0 0
 IIREF 0 iref {iref_ua*1e-6}
-* IBA sinks into a source inside its compliance (corr_amp's diode in the IP)
-VIBA iba 0 0.8
+* IBA into corr_amp as in the IP (INP at VREF), on a supply of its own
+VDDA vdda 0 {vdd}
 * template from T, echo from 2T: 50 ohm sources of EMF twice the pin amplitude
 VEP sep 0 dc 0 sin(0 {2*va} {f0} {2*tsec})
 VEN sen 0 dc 0 sin(0 {-2*va} {f0} {2*tsec})
@@ -64,6 +64,8 @@ XTTP tp tph tpl 0 corr_term
 XTTN tn tnh tnl 0 corr_term
 XM eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vddm 0 corr_mult
 XB iref pd vref vfh vfl vgh vgl iba vddb 0 corr_bias
+XA vref outa vref iba pd vdda 0 corr_amp
+CLA outa 0 2p
 * MIM bottom-plate estimate at every pin (ESTIMATE, see params)
 CBPEP ep 0 {cbp}
 CBPEN en 0 {cbp}

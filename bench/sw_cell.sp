@@ -12,6 +12,7 @@
 .include $ROOT/build/extracted/corr_mult.spice
 .include $ROOT/spice/corr_term.spice
 .include $ROOT/spice/corr_bias.spice
+.include $ROOT/spice/corr_amp.spice
 
 *----------------------------------------------------------------
 * options
@@ -58,9 +59,9 @@ XBK2 b2 b72 vss corr_bank
 VAM  z zs dc 0
 VAM2 z2 zs2 dc 0
 * Z's source, one for each copy: pins on quiet 50 ohm sources, corr_term, corr_mult, corr_bias;
-* IBA into a source inside its compliance (corr_amp's diode in the IP); corr_top's estimates at Z
+* IBA into corr_amp as in the IP (INP at VREF, a supply of its own); corr_top's estimates at Z
 IIREF 0 iref dc {iref_ua*1u}
-VIBA iba 0 dc 0.8
+VDDA vdda 0 {vdd}
 RSEP ep 0 50
 RSEN en_p 0 50
 RSTP tp 0 50
@@ -71,10 +72,12 @@ XTTP tp tph tpl vss corr_term
 XTTN tn tnh tnl vss corr_term
 XMULT eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vdd vss corr_mult
 XBIAS iref pd vref vfh vfl vgh vgl iba vdd vss corr_bias
+XA vref outa vref iba pd vdda vss corr_amp
+CLA outa vss 2p
 CWZ  z vss 10f
 CJZ  z vdd 37.0f
 IIREF2 0 iref2 dc {iref_ua*1u}
-VIBA2 iba2 0 dc 0.8
+VDDA2 vdda2 0 {vdd}
 RSEP2 ep2 0 50
 RSEN2 en2 0 50
 RSTP2 tp2 0 50
@@ -85,6 +88,8 @@ XTTP2 tp2 tph2 tpl2 vss corr_term
 XTTN2 tn2 tnh2 tnl2 vss corr_term
 XMULT2 eph2 epl2 enh2 enl2 tph2 tpl2 tnh2 tnl2 vfh2 vfl2 vgh2 vgl2 z2 vdd vss corr_mult
 XBIAS2 iref2 pd vref vfh2 vfl2 vgh2 vgl2 iba2 vdd vss corr_bias
+XA2 vref outa2 vref iba2 pd vdda2 vss corr_amp
+CLA2 outa2 vss 2p
 CWZ2 z2 vss 10f
 CJZ2 z2 vdd 37.0f
 

@@ -16,6 +16,7 @@ term_cell: S11 and shunt capacitance of one input pin terminated by corr_term
 * multiplier (the project's extraction, make extract) and its bias are fixtures
 .include $ROOT/build/extracted/corr_mult.spice
 .include $ROOT/spice/corr_bias.spice
+.include $ROOT/spice/corr_amp.spice
 
 *---- options ----
 * ngspice one thread and reltol are set by signoff
@@ -30,8 +31,8 @@ VDD vdd 0 dc {vdd}
 VREF vref 0 dc {vref}
 VPD pd 0 dc 0
 IIREF 0 iref dc {iref_ua*1u}
-* IBA into a source inside its compliance (corr_amp's diode in the IP)
-VIBA iba 0 dc 0.8
+* IBA into corr_amp as in the IP (INP at VREF), on a supply of its own
+VDDA vdda 0 {vdd}
 
 *---- DUT ----
 XT pin tph tpl 0 corr_term
@@ -44,6 +45,8 @@ XTEN en enh enl 0 corr_term
 XTTN tn tnh tnl 0 corr_term
 XMULT eph epl enh enl tph tpl tnh tnl vfh vfl vgh vgl z vdd 0 corr_mult
 XBIAS iref pd vref vfh vfl vgh vgl iba vdd 0 corr_bias
+XA vref outa vref iba pd vdda 0 corr_amp
+CLA outa 0 2p
 * corr_top's estimates: the template pin's gate routes, Z's route and junction; Z held open
 CWG5 tph 0 3f
 CWG6 tpl 0 3f
