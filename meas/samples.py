@@ -19,6 +19,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
+from meas.crossings import commit
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/correlator.toml"
 BENCH = "feedthrough"
@@ -186,14 +188,6 @@ figure, or its run folder is missing.
     else:
         text += "None: signoff measured no row (a sample failed, or the run did not finish).\n"
     return text
-
-
-def commit():
-    res = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                         capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return res.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def run(outdir, cores):

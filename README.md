@@ -25,7 +25,7 @@ CLK RANGE PD --> [corr_seq (RTL, d_cosim)] --EN SEL DONE
 | corr_term | spice/corr_term.spice | layout/corr_term.tcl | 50 ohm res_generic_po termination, two 2 pF MIM couplings (two sub-units each) to an upper and a lower gate |
 | corr_mult | spice/corr_mult.spice | layout/corr_mult.tcl | four follower-plus-triode sub-circuits, (I1+I3) stacked on (I2+I4), every NMOS in its own deep n-well; the triode quad common-centroid |
 | corr_bias | spice/corr_bias.spice | schematic | IREF mirror, replicas of the multiplier's halves making VGH, VGL, VFH, VFL in two OTA loops; IBA for the amp |
-| corr_sw | spice/corr_sw.spice | layout/corr_sw.tcl | R_S in two parts, the one on the bank side bypassed in long range, the window gate WIN.EN.not(RST), the reset switch to VREF, the range gate B-B7 |
+| corr_sw | spice/corr_sw.spice | layout/corr_sw.tcl | R_S in two parts, the one on the bank side bypassed in long range, the window gate WIN.EN.not(RST or PD), the reset switch to VREF (on with RST or PD), the range gate B-B7 |
 | corr_bank | spice/corr_bank.spice | layout/corr_bank.tcl | cap_mim_m3_1 units of 2 x 2 sub-units in a ring of dummies: C_U at B, seven C_U and a trim unit at B7 |
 | corr_amp | spice/corr_amp.spice | schematic | NMOS-input two-stage Miller op-amp at a gain of 4, feedback to VREF |
 | corr_top | spice/corr_top.spice | | the IP: the six cells, the sequencer between its bridges, marked estimates of the routes between cells and of the pockets' junctions on ports |
@@ -149,6 +149,8 @@ command on PATH), from the repository's root:
     make model-records  # the model's long records at tt (docs/model_records.md, plots)
     make crossings   # each block's shortest bench once at the crossings of the ranges,
                      # outside CI (docs/crossings.md; configurations under build/crossings)
+    make samples     # the feedthrough bench's 30 mismatch samples at tt, ss_cold and ff_hot,
+                     # outside CI (docs/samples.md: every sample that failed)
     make plots       # the datasheet's capture, S11 and wake-up plots from a signoff run's
                      # records (RUN=build/signoff/correlator by default)
     make touchstone  # one .s1p a pin and a corner from that run's S11 records (build/touchstone)
@@ -160,9 +162,11 @@ command on PATH), from the repository's root:
 The project needs `signoff`, the machine's sign-off command (`signoff help`); this repository
 does not contain it. .ci/run ends with `signoff run` on every configuration in signoff/: the IP's
 (signoff/correlator.toml, kind models: every locked row, the drawn cells' extracted netlists in
-them) and one a drawn cell (signoff/corr_mult.toml, corr_term.toml, corr_bank.toml,
+them), one a drawn cell (signoff/corr_mult.toml, corr_term.toml, corr_bank.toml,
 corr_sw.toml, kind analog: DRC in the kit's KLayout deck and Magic, LVS, extraction and one row
-on that cell alone). The last line of each is its verdict: only SIGNOFF PASS is signed off.
+on that cell alone) and signoff/crossing.toml, which keeps one crossing of the ranges (ss at
+1.71 V and 0 C with res and cap low) as a corner for the two benches whose rows once missed
+there. The last line of each is its verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 signoff/correlator.limits.toml is an equal copy of the specification's locked limits.
 
@@ -186,5 +190,5 @@ signoff/correlator.limits.toml is an equal copy of the specification's locked li
   (corners.part.toml) and the pending list
 - tests/faults/: the planted faults, each a patch that signoff applies to a copy
 - docs/: the datasheet (datasheet.md), the model (model.md, model_records.md), review table,
-  design failures, the crossings (crossings.md), the tries of docs/attempts/, the plots and
-  layout pictures
+  design failures, the crossings (crossings.md), the mismatch samples at every corner
+  (samples.md), the tries of docs/attempts/, the plots and layout pictures
