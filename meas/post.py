@@ -141,19 +141,25 @@ def wake_records(d):
     return out
 
 
+# the wake-up row's limit: VREF's load before the first RST is read where PD fell at least this
+# long before, so that it is the settled load and not the amplifier's start
+SETTLED_NS = 250.0
+
+
 def before_reset(records):
-    """OUT's least margin to the amplifier's range (mV) and the largest |I(VREF)| (uA, mean
-    over the last 20 ns) from PD's fall to the first RST, over the classes whose PD falls
-    before that RST rises."""
+    """OUT's least margin to the amplifier's range (mV) from PD's fall to the first RST, over
+    the classes whose PD falls before that RST rises, and the largest |I(VREF)| (uA, mean over
+    the last 20 ns before that RST) of the classes whose PD fell SETTLED_NS or more before it."""
     margins, loads = [], []
     for (d0, _), (rec, plan) in records.items():
         t_pd = timing.wake_pd_fall(d0)
         t_rst = timing.rst_fall(plan[0].k) - timing.RST_HIGH
         if t_pd < t_rst:
             margins.append(extract.span_margin_mv(rec, t_pd, t_rst, _vdd()))
+        if t_rst - t_pd >= SETTLED_NS:
             loads.append(vref_load_ua(rec, t_rst - 20.0, t_rst))
-    if not margins:
-        raise RecordError("no wake-up class lets PD fall before its first RST")
+    if not margins or not loads:
+        raise RecordError(f"no wake-up class lets PD fall {SETTLED_NS:g} ns before its first RST")
     return min(margins), max(loads)
 
 

@@ -363,8 +363,11 @@ def test_post_wakeup_from_records(tmp_path, monkeypatch):
             plan = plans.wake_plan(d0, pol)
             reads = {c.name: 0.9 + pol * 0.5e-3 * settling(float(c.name.split("_")[1]))
                      for c in plan}
+            # 1 uA either way once settled; 50 uA where PD falls 65 ns before the first RST,
+            # the amplifier's start, which is not the settled load
+            i_vref = 50e-6 if d0 == 125.0 else 1e-6 * pol
             plan_record(tmp_path / f"wake_{int(d0):03d}_{tag}.txt", plan, reads,
-                        extra=(("ivref", 1e-6 * pol),))
+                        extra=(("ivref", i_vref),))
     figures = post.wakeup(tmp_path)
     assert figures["wake_ns"] == 300.0
     # 375 ns spacing: read at window + 125 + WIDTH + 105 ns, next RST rises at window + 315 ns
