@@ -30,7 +30,7 @@ signoff/pending.
 | M7 | The window closes past the response's peak; unequal pulse weights | the window closes at the model's optimum at tt (meas/timing.py, failures 33); bench window prints the response's change for -1, -0.3, +0.3, +1 ns shifts of the close at every corner (stretch rows close_*), which confirms the optimum on transistors; command bench weights prints the eight pulse weights and the shifted 8-chip code's sidelobe (stretch rows pulse_weight_1..8, code_sidelobe); long versus short mended in corr_sw (failures 34); the datasheet states the timing and the weights | fixed |
 | M8 | The model's window is only the measured one | g(t) from the measured edges for any width; the model's range stated in docs/model.md and refused outside; the model bench's wide-window capture (own row model_wide_window, within 10%); tests in tests/test_model.py (failures 36, 37) | fixed |
 | M9 | The README's first command fails on a fresh clone | the capture target builds the layouts and extractions; .ci/run starts with `make demo` on its clean clone (failures 38) | fixed |
-| M10 | The crossings were never run | `make crossings` (meas/crossings.py, tests/test_crossings.py) runs each block's shortest bench, the response, S11 and the long range once at five crossings, configurations generated under build/crossings; the table is docs/crossings.md | run; its misses are listed in signoff/pending (crossing/*) |
+| M10 | The crossings were never run | `make crossings` (meas/crossings.py, tests/test_crossings.py) runs each block's shortest bench, the response, S11 and the long range once at five crossings, configurations generated under build/crossings; the table is docs/crossings.md | run again at commit 822e6e9: one miss (N-X3), listed in signoff/pending |
 | M11 | Project files name issues | not done here | open (style pass) |
 | M12 | Block benches with stand-ins for their neighbours | see N2 | fixed with N2 |
 | M13 | The specification's style and review table | not done here | open (doc/design_review.rst) |
@@ -43,7 +43,7 @@ signoff/pending.
 | N7 | A mismatch sample without an operating point | corr_bias's replica pockets written as the kit diodes' capacitance at each pocket's least reverse bias (the area=0 diodes were open circuits, failures 41); `make samples` (meas/samples.py, tests/test_samples.py) ran the feedthrough bench's 30 samples at tt, ss_cold and ff_hot, record in docs/samples.md | fixed: 0 of 90 samples failed (docs/samples.md), and sample 26 at ss, 1.71 V, 85 C runs |
 | N-X1 | bias_overshoot missed at the crossing ss_cold_rclow (12.97%) | the bias loops' dominant capacitors larger (failures 44); configuration signoff/crossing.toml keeps that corner with biasloop and swreset, so CI runs it | fixed: 8.76% there (signoff sim on commit 822e6e9) |
 | N-X2 | bank_ratio missed at the crossing ss_cold_rclow (7.914) | swreset reads B's capacitances by .ac (the ramp read the range gate, failures 48) and the trim C_T is centred on that reading; margin in fF in spice/corr_bank.spice; kept in signoff/crossing.toml | fixed: 7.946 there (signoff sim on commit 822e6e9) |
-| N-X3 | tau_c misses 5 ns at the crossing ss_hot_lv once Z is the real multiplier (5.15 ns) | sw_cell at the crossing (failures 50) | open in signoff/pending (crossing/tau_c) |
+| N-X3 | tau_c misses 5 ns at the crossing ss_hot_lv once Z is the real multiplier | sw_cell at the crossing (failures 50); `make crossings` at commit 822e6e9 (docs/crossings.md: 5.165 ns, the only miss of 215 figures) | open in signoff/pending (crossing/tau_c) |
 | N-X4 | The pockets' junction estimates used another diode's grading and zero-bias sidewalls | layout/pex.py and corr_top.spice's CJ* from the kit's pw2dn and ps2dn at their bias (failures 46); tests/test_pex.py known answers from the kit diode's .ac | fixed |
 | P4 | The A_m try on model-refused replicas | the replica units and the device check landed first (commit 8cb2182); the try started from them | fixed |
 | P5 | V_DSAT cannot be probed by name on an extraction | layout/pex.py --schematic names merged devices after the schematic | fixed |
