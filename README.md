@@ -38,15 +38,15 @@ Layouts of the drawn cells (docs/layout_CELL.png, written by `make layout-png`):
 
 ## Results
 
-From .ci/run in a clean clone of commit 6aa539a on 2026-12-21, with an empty HOME: `make demo`
-printed the response at tt, 155 tests passed; wall time 715 s on 8 cores (correlator 629 s,
-corr_mult 47 s, corr_sw 27 s, corr_bank 25 s, corr_term 8 s, side by side; inside correlator's
-run the model bench took 131, 119 and 130 s at tt, ss_cold and ff_hot and the flow 141 s);
-build/signoff/NAME/spec/values.csv of that run. Verdicts: SIGNOFF PASS for corr_term, corr_bank
-and corr_sw; SIGNOFF OPEN for correlator and corr_mult, with only the project's own A_m rows open
-(signoff/pending). The datasheet, docs/datasheet.md, has every row with its min, typical and max
-and the view it ran on, the further figures, the window's close and the long range's pulse
-weights, noise and detection from the model, and the plots.
+From .ci/run in a clean clone of commit 6425517 on 2026-12-21, with an empty HOME: `make demo`
+printed the response at tt, 172 tests passed; wall time 1691 s on 8 cores, the first minutes
+shared with another simulation (correlator 1474 s, corr_sw 359 s, crossing 359 s, corr_mult
+139 s, corr_bank 58 s, corr_term 23 s, side by side; inside correlator's run the model bench took
+280, 280 and 274 s at tt, ss_cold and ff_hot and the flow 166 s); build/signoff/NAME/spec/values.csv
+of that run. Verdicts: SIGNOFF PASS for every configuration (correlator, corr_mult, corr_term,
+corr_bank, corr_sw and crossing). The datasheet, docs/datasheet.md, has every row with its min,
+typical and max and the view it ran on, the further figures, VREF's load, the window's close and
+the long range's pulse weights, noise and detection from the model, and the plots.
 
 "Extracted" means the drawn cells (corr_mult, corr_term, corr_bank, corr_sw) ran as their
 extracted netlists (the project's own for corr_mult and corr_sw: `make extract`) with corr_amp
@@ -56,73 +56,83 @@ the project's, not the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| response: in-phase minus anti-phase, short range | >= 10 mV | 21.06 mV | 20.19 mV | 19.34 mV | extracted |
-| response_typical | >= 10 mV | 21.06 mV | | | extracted |
-| feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -10.94% / +13.05% | | | extracted |
-| s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -18.37 dB | -17.50 dB | -17.76 dB | extracted |
-| wakeup: PD falling to a settled capture | <= 250 ns | | 200 ns | | extracted |
-| pd_current: VDD and VREF in power-down | <= 2 uA | | | 1.015 uA | extracted |
-| long_vs_short: eight pulses against one | within +/-15% | +1.28% | +4.00% | -4.39% | extracted |
-| active_power | <= 4 mW | 1.195 mW | | | extracted |
-| model_agreement: model against the transistors, in-phase minus anti-phase | within +/-10% | +2.34% | +1.33% | +2.28% | model against extracted |
-| amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.7 deg | 64.2 deg | schematic (corr_amp) |
+| response: in-phase minus anti-phase, short range | >= 10 mV | 21.52 mV | 20.77 mV | 19.93 mV | extracted |
+| response_typical | >= 10 mV | 21.52 mV | | | extracted |
+| feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -6.41% / +6.26% | | | extracted |
+| s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -18.42 dB | -17.60 dB | -17.76 dB | extracted |
+| wakeup: PD falling to a settled capture | <= 250 ns | | 175 ns | | extracted |
+| pd_current: VDD and VREF in power-down | <= 2 uA | | | 0.827 uA | extracted |
+| long_vs_short: eight pulses against one | within +/-15% | +1.46% | +4.28% | -4.41% | extracted |
+| active_power | <= 4 mW | 1.234 mW | | | extracted |
+| model_agreement: model against the transistors, in-phase minus anti-phase | within +/-10% | +2.25% | +1.17% | +2.01% | model against extracted |
+| amp_phase_margin: gain of 4, 2 pF | >= 60 deg | 67.3 deg | 70.8 deg | 64.1 deg | schematic (corr_amp, its IBA from corr_bias) |
 | logic_bench, logic_reset: failures and unknown output bits of the sequencer in Icarus | <= 0 each | 0, 0 | | | RTL |
 | flow_violations, flow_setup, flow_hold: stock OpenROAD flow, worst of its slow and fast corners, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 3.97 ns, 0.30 ns | | | routed (sky130hd) |
-| linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 1.999 | 1.999 | 1.999 | extracted |
-| droop (stretch): 1 us hold at 85 C | <= 10% | 0.0029% | 0.0024% | 0.0027% | extracted |
-| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz, Z held | >= 7.5 /V tt, >= 6 /V | 7.41 /V (open) | 8.45 /V | 5.98 /V (open) | extracted |
-| model_wide_window (own): the model in a 14.7 ns window with 15 ns envelopes | within +/-10% | -2.21% | -1.85% | -3.62% | model against extracted |
+| linearity (stretch): 100 over 50 mVpp echo | 1.8 to 2.2 | 2.000 | 1.999 | 1.999 | extracted |
+| droop (stretch): 1 us hold at 85 C | <= 10% | 0.0028% | 0.0024% | 0.0024% | extracted |
+| mult_gain_tt, mult_gain (own): A_m at the pins, 4.35 GHz, Z held | >= 7.5 /V tt, >= 6 /V | 7.58 /V | 8.69 /V | 6.21 /V | extracted |
+| z0_offset_tt, z0_offset (own): V_Z0 - VREF, Z open | within +/-30 mV tt, +/-60 mV | 1.7 mV | 9.3 mV | 14.1 mV | extracted |
+| model_wide_window (own): the model in a 14.7 ns window with 15 ns envelopes | within +/-10% | -2.27% | -1.97% | -3.64% | model against extracted |
 | devices_refused (own): device shapes the kit's model refuses | <= 0 | 0 | 0 | 0 | every shape of the netlists |
-| triode_i1 to i4 (own): least V_DSAT - \|V_DS\| of a core over a carrier period, worst core | >= -20 mV | -8.5 mV | -11.2 mV | -7.3 mV | extracted |
-| loop_upper, loop_lower (own): the bias loops' errors | within +/-15 mV | -1.3, -1.9 mV | -1.9, -9.0 mV | -0.3, +5.9 mV | schematic bias, extracted load |
-| close_m0p3, close_p0p3 (no bar): the response's change for the close 0.3 ns earlier, later | | -3.2%, -1.3% | -3.7%, -0.2% | -2.3%, -2.7% | extracted |
-| pulse_weight_1 .. 8 (no bar): the long range's pulse weights, first and last | | 1.27, 4.69 mV | 1.56, 4.01 mV | 0.85, 4.64 mV | extracted |
-| code_sidelobe (no bar): 8-chip code against its echo one PRF late | | -20.1% | -15.2% | -24.6% | extracted |
-| response_samples (own, L4): every one of 30 samples | >= 10 mV | 18.80 to 23.00 mV | | | extracted |
-| out_in_range_samples (own, L1): OUT to the amp's linear range, 5 readouts, 30 samples | >= 0 mV | 471 to 625 mV | | | extracted |
-| out_in_range (own, L1): longrange readouts | >= 0 mV | 598 mV | 578 mV | 658 mV | extracted |
-| quiet offset OUT - VREF (L1, no bar): short range | | -41.5 mV; mean -33.5, sigma 43.1 mV over 30 samples | -14.6 mV | -27.8 mV | extracted |
-| quiet offset, long range (L1, no bar): sigma over 30 samples | | 49.7 mV | | | extracted |
-| pedestal steps at B (L1, no bar): RST's fall / window open / window close / net | | -8.5 / +9.1 / -11.4 / -10.8 mV | -6.8 / +7.9 / -9.3 / -8.2 mV | -10.8 / +10.5 / -12.7 / -13.0 mV | extracted (switch, bank) |
-| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 88.4, 71.3 deg | 81.1, 72.5 deg | 77.0, 80.2 deg | schematic bias, extracted load |
-| bias_overshoot (own, L2): worst line | <= 10% | 3.9% | 6.5% | 2.1% | schematic bias, extracted load |
-| pin_shunt (own, L3) | <= 350 fF | 152 fF | 150 fF | 154 fF | extracted |
-| bank_ratio (own, R2): long over short at B | 8 +/- 1% | 8.013 | 7.967 | 8.011 | extracted |
+| triode_i1 to i4 (own): least V_DSAT - \|V_DS\| of a core over a carrier period, worst core | >= -20 mV | -10.4 mV | -14.1 mV | -4.1 mV | extracted |
+| loop_upper, loop_lower (own): the bias loops' errors | within +/-15 mV | -1.2, -1.7 mV | -1.7, -8.3 mV | -0.5, +5.8 mV | schematic bias, extracted load |
+| wake_out_in_range (own): OUT to the amp's range from PD's fall to the first RST | >= 0 mV | | 100 mV | | extracted |
+| close_m0p3, close_p0p3 (no bar): the response's change for the close 0.3 ns earlier, later | | -3.1%, -1.3% | -3.7%, -0.1% | -2.3%, -2.8% | extracted |
+| pulse_weight_1 .. 8 (no bar): the long range's pulse weights, first and last | | 1.29, 4.81 mV | 1.61, 4.13 mV | 0.87, 4.79 mV | extracted |
+| code_sidelobe (no bar): 8-chip code against its echo one PRF late | | -20.2% | -15.2% | -24.7% | extracted |
+| response_samples (own, L4): every one of 30 samples | >= 10 mV | 19.06 to 24.04 mV | | | extracted |
+| out_in_range_samples (own, L1): OUT to the amp's linear range, 5 readouts, 30 samples | >= 0 mV | 521 to 626 mV | | | extracted |
+| out_in_range (own, L1): longrange readouts | >= 0 mV | 599 mV | 578 mV | 650 mV | extracted |
+| quiet offset OUT - VREF (L1, no bar): short range | | -40.3 mV; mean -32.7, sigma 37.6 mV over 30 samples | -14.5 mV | -10.9 mV | extracted |
+| quiet offset, long range (L1, no bar): sigma over 30 samples | | 42.0 mV | | | extracted |
+| pedestal steps at B (L1, no bar): RST's fall / window open / window close / net | | -8.5 / +10.3 / -11.2 / -9.5 mV | -6.8 / +12.9 / -8.8 / -2.8 mV | -10.8 / +20.4 / -11.9 / -2.2 mV | extracted (switch, bank, multiplier) |
+| VREF's load (no bar): at rest / at a readout / before the first RST with PD low from power-on | | 1.01 / 1.28 / 20.5 uA | 0.33 / 0.57 / 17.5 uA; 0.79 uA after PD's fall | 0.31 / 0.59 / 0.29 uA | extracted |
+| bias_settle, bias_current (no bar): corr_bias's settling after PD falls, its current | | 94 ns, 112.4 uA | 177 ns, 98.6 uA | 119 ns, 126.9 uA | schematic bias, extracted load |
+| switch_leakage (no bar): leakage from B, window closed, B at VREF +/- 10 mV | | | | -3.1 pA | extracted |
+| bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 95.8, 77.2 deg | 91.9, 78.8 deg | 85.6, 81.3 deg | schematic bias, extracted load |
+| bias_overshoot (own, L2): worst line | <= 10% | 0.1% | 2.9% | 0.3% | schematic bias, extracted load |
+| pin_shunt (own, L3) | <= 350 fF | 152 fF | 149 fF | 154 fF | extracted |
+| bank_ratio (own, R2): long over short at B, by .ac | 8 +/- 1% | 8.007 | 8.016 | 7.989 | extracted |
 | windows_short, windows_long (own) | 1, 8 | 1, 8 | 1, 8 | 1, 8 | extracted |
-| back_to_back (own) | within +/-1% | | -0.0064% | | extracted |
+| back_to_back (own) | within +/-1% | | -0.0052% | | extracted |
 | wake_read_before_reset (own): RST's rises read from the wake-up records | >= 1 ns | | 81.02 ns | | extracted |
 | seq (own): windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | | RTL (d_cosim) |
 
 The drawn cells alone (signoff/CELL.toml, kind analog: DRC in KLayout and Magic, LVS and
-extraction passed for each; figures from their extracted netlists in the same run):
+extraction passed for each; figures from their extracted netlists in the same run, each cell's
+bench with its real neighbours):
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
-| corr_mult | mult_gain: A_m at the pins, through corr_term and corr_bias | >= 6 /V | 7.42 /V | 8.47 /V | 5.99 /V (open) | 6205 um2 |
-| corr_term | term_s11: one pin, gate loads 55 fF | <= -10 dB | -19.19 dB | -17.54 dB | -18.93 dB | 2850 um2 |
-| corr_bank | bank_ratio: (C_B + C_B7) / C_B, bank alone | 8.337 +/- 1% | 8.318 | 8.320 | 8.315 | 28292 um2 |
-| corr_sw | tau_c with the bank, R_Z 150 ohm | 2.8 to 5 ns | 3.50 ns | 4.37 ns | 2.88 ns | 1079 um2 |
+| corr_mult | mult_gain: A_m at the pins, through corr_term and corr_bias | >= 6 /V | 7.60 /V | 8.71 /V | 6.22 /V | 6847 um2 |
+| corr_term | term_s11: a template pin, loaded by the multiplier's gates | <= -10 dB | -19.02 dB | -18.17 dB | -18.21 dB | 2850 um2 |
+| corr_bank | bank_ratio: (C_B + C_B7) / C_B, bank alone | 8.302 +/- 1% | 8.283 | 8.286 | 8.281 | 28292 um2 |
+| corr_sw | tau_c with the bank, Z from the multiplier | 2.8 to 5 ns | 3.63 ns | 4.74 ns | 2.90 ns | 1110 um2 |
 
-The crossings of the specification's ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, the
-passives against the transistors, slow at 1.71 V and 85 C) ran once outside CI (`make
-crossings`, docs/crossings.md): every row held but A_m's own rows (5.99 /V at ff, 1.71 V, 85 C),
-bias_overshoot (12.97%) and bank_ratio (7.914) at ss, 1.71 V, 0 C with res and cap low, each
-listed in signoff/pending; the least response there is 15.46 mV (ss, 1.71 V, 85 C).
+signoff/crossing.toml keeps the crossing ss, 1.71 V, 0 C with res and cap low as a corner:
+bias_overshoot 8.76% (<= 10%) and bank_ratio 7.946 (7.92 to 8.08) in the same run. The crossings
+of the specification's ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, the passives
+against the transistors, slow at 1.71 V and 85 C) ran once outside CI (`make crossings` at commit
+822e6e9, docs/crossings.md): of 215 figures one missed, corr_sw's tau_c at ss, 1.71 V, 85 C
+(5.165 ns against 5 ns), listed in signoff/pending; the least response there is 16.07 mV. `make
+samples` ran the feedthrough bench's 30 mismatch samples at each CI corner once (commit 409f25b,
+docs/samples.md): none failed.
 
 Planted faults, each caught in that run: tests/faults/amp_miller_cap.patch (corr_amp's Miller
 capacitor a decade small; amp_phase_margin fails), tests/faults/bias_reference_finger.patch
-(corr_bias's reference diode with one finger: every bias current doubles, A_m and the model's
-gain fall; the response row fails), tests/faults/seq_sync_release.patch (the sequencer's RST
-released through a flop on CLK; logic_bench fails) and tests/faults/mult_body_contacts.patch
-(corr_mult's body contacts left off in its layout script; LVS fails).
+(corr_bias's reference diode with one finger: every bias current doubles and A_m, the model's
+gain, falls; mult_gain fails at tt and ff_hot, and the second entry, loop_lower, at ss_cold),
+tests/faults/seq_sync_release.patch (the sequencer's RST released through a flop on CLK;
+logic_bench fails) and tests/faults/mult_body_contacts.patch (corr_mult's body contacts left off
+in its layout script; LVS fails).
 
 The model (model/, docs/model.md) takes its parameters at each corner from block simulations of
 the same netlists and predicts the capture's response; its records too long for CI (linearity
 sweep, detection over code-modulated trains, noise spectra) are make targets whose results are in
-docs/model_records.md. In short, at tt (make model-records at commit 232be37): one capture's
-noise at OUT 1.17 mV rms (an estimate from .noise, mostly corr_bias's bias lines,
-docs/failures.md 29); Pd = 0.5 at Pfa = 1e-3 for an echo of 428 uV (127-chip code) and 203 uV
-(1023-chip code).
+docs/model_records.md. In short, at tt (make model-records at commit 3fed2cc, whose
+local changes were to documents only): one capture's noise at OUT 1.12 mV rms (an estimate from
+.noise, mostly corr_bias's bias lines, docs/failures.md 29); Pd = 0.5 at Pfa = 1e-3 for an echo
+of 406 uV (127-chip code) and 190 uV (1023-chip code).
 
 Known limits of the extraction: Magic counts every MIM about 4.4% high (metal4 over metal3
 under the MIM taken as wiring, docs/failures.md 25), and extracts the deep n-well pockets as

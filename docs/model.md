@@ -110,7 +110,7 @@ transistors read 15.148 mV.
 
 ## The bench: figures at each corner
 
-The model bench of the CI run of commit 6aa539a (`.ci/run` on a clean clone, 2026-12-21), four
+The model bench of the CI run of commit 6425517 (`.ci/run` on a clean clone, 2026-12-21), four
 ngspice runs side by side (meas/runner.py), one thread each. The cells run extracted where drawn
 (corr_mult and corr_sw as the project's own extraction, corr_term and corr_bank as Magic's);
 corr_amp and corr_bias are schematics, so signoff labels the rows "schematic". The window closes
@@ -118,36 +118,36 @@ corr_amp and corr_bias are schematics, so signoff labels the rows "schematic". T
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| error_pct (row model_agreement, +/-10%) | +2.34 | +1.33 | +2.28 |
-| r_model_mv | 21.551 | 20.458 | 19.778 |
-| r_transistors_mv | 21.059 | 20.190 | 19.337 |
-| wide_error_pct (row model_wide_window, +/-10%) | -2.21 | -1.85 | -3.62 |
-| am_v: Re K at 4.35 GHz, Z into the window path, /V | 7.803 | 8.982 | 6.210 |
-| am_held_v: A_m with Z held (multam's definition), /V | 7.346 | 8.383 | 5.933 |
-| am_phase_deg: arg K at 4.35 GHz | 11.18 | 13.60 | 8.60 |
-| am_fall_pct: A_m(4.61 GHz) / A_m(4.09 GHz) - 1 | -3.80 | -4.61 | -3.14 |
-| am_comp_pct: abs(Gamma(50 mV)) - 1; comp_resid_pct | +4.97; 0.25 | +6.80; 0.39 | +3.65; 0.13 |
-| gz_ms | 5.755 | 5.011 | 6.568 |
-| gz2_ma_v2 | -29.1 | -28.7 | -26.9 |
-| vz0_mv: V_Z0 - VREF | 1.21 | 9.27 | 8.38 |
-| ft_pct: template-only over in-phase, nominal, no mismatch | 1.78 | 2.20 | 2.00 |
-| cz_ff: all that Z charges in a window besides B | 452 | 428 | 442 |
-| cb_pf, clong_pf | 4.947, 39.65 | 5.515, 43.94 | 4.410, 35.33 |
+| error_pct (row model_agreement, +/-10%) | +2.25 | +1.17 | +2.01 |
+| r_model_mv | 22.008 | 21.009 | 20.328 |
+| r_transistors_mv | 21.523 | 20.765 | 19.928 |
+| wide_error_pct (row model_wide_window, +/-10%) | -2.27 | -1.97 | -3.64 |
+| am_v: Re K at 4.35 GHz, Z into the window path, /V | 7.988 | 9.253 | 6.438 |
+| am_held_v: A_m with Z held (multam's definition), /V | 7.520 | 8.622 | 6.164 |
+| am_phase_deg: arg K at 4.35 GHz | 11.25 | 13.98 | 9.10 |
+| am_fall_pct: A_m(4.61 GHz) / A_m(4.09 GHz) - 1 | -3.46 | -4.42 | -2.80 |
+| am_comp_pct: abs(Gamma(50 mV)) - 1; comp_resid_pct | +4.45; 0.28 | +7.20; 0.41 | +2.89; 0.14 |
+| gz_ms | 5.781 | 4.911 | 6.561 |
+| gz2_ma_v2 | -29.3 | -28.9 | -26.8 |
+| vz0_mv: V_Z0 - VREF | 1.71 | 9.33 | 14.13 |
+| ft_pct: template-only over in-phase, nominal, no mismatch | 0.38 | 1.01 | 0.26 |
+| cz_ff: all that Z charges in a window besides B | 437 | 413 | 430 |
+| cb_pf, clong_pf | 4.949, 39.62 | 5.516, 44.22 | 4.411, 35.24 |
 | rs_ohm, ron_ohm | 530.6, 29.6 | 604.5, 44.0 | 483.3, 24.4 |
-| tau_c_ns: (1/G_Z + R_S + R_on) C_B | 3.63 | 4.68 | 2.91 |
-| k_close_pct | 1.82 | 1.02 | 2.42 |
-| ileak_pa (from B at VREF), droop_pct (1 us, long range, model) | -1.80, 1.8e-5 | -1.71, 1.1e-5 | -3.15, 2.1e-3 |
+| tau_c_ns: (1/G_Z + R_S + R_on) C_B | 3.63 | 4.70 | 2.91 |
+| k_close_pct | 1.83 | 1.02 | 2.43 |
+| ileak_pa (from B at VREF), droop_pct (1 us, long range, model) | -1.80, 1.8e-05 | -1.71, 1.1e-05 | -3.15, 2.1e-03 |
 | amp_gain, amp_f3db_mhz | 3.962, 37.2 | 3.967, 31.3 | 3.949, 40.3 |
-| quiet_model_mv: quiet OUT - VREF, model | -42.1 | -14.9 | -27.6 |
-| noise_uv: one short capture's readout at OUT, rms, from 1 kHz (estimate) | 1170 | 939 | 1171 |
-| noise_mult_uv, noise_switch_uv, noise_reset_uv, noise_amp_uv | 1078, 96, 39, 443 | 840, 82, 44, 409 | 1053, 115, 34, 497 |
-| kt_c_uv: kT/C_B through the window, at OUT, for comparison | 42.2 | 48.4 | 37.4 |
-| wall time of the bench | 131 s | 119 s | 130 s |
+| quiet_model_mv: quiet OUT - VREF, model | -40.0 | -13.6 | -9.3 |
+| noise_uv: one short capture's readout at OUT, rms, from 1 kHz (estimate) | 1119 | 894 | 1124 |
+| noise_mult_uv, noise_switch_uv, noise_reset_uv, noise_amp_uv | 1022, 96, 39, 443 | 790, 82, 45, 409 | 1001, 115, 34, 497 |
+| kt_c_uv: kT/C_B through the window, at OUT, for comparison | 42.1 | 48.6 | 37.4 |
+| wall time of the bench | 280 s | 280 s | 274 s |
 
 The quiet offset that the model predicts from the block runs alone matches the capture bench's
-quiet_offset_mv of the same CI run (README: -41.5, -14.6, -27.8 mV) within 0.6 mV at each corner,
+quiet_offset_mv of the same CI run (README: -40.3, -14.5, -10.9 mV) within 1.6 mV at each corner,
 though the bench does not compare it. The model's nominal feedthrough
-(2.2%) is that of the nominal circuit; the row feedthrough is over mismatch, which the model does
+(0.26 to 1.0%) is that of the nominal circuit; the row feedthrough is over mismatch, which the model does
 not take.
 
 The noise figures are estimates from .noise: ngspice has no periodic noise analysis and its
@@ -197,20 +197,20 @@ the linearity sweep (whole-circuit captures at eight echo amplitudes against the
 detection curves (codes 127 and 1023) and the noise spectra. model/records.py writes their
 results, each with its command, commit and date, into docs/model_records.md (generated) and the
 plots docs/plot_linearity.png, docs/plot_detection.png and docs/plot_noise.png. The run at
-commit 232be37 on 2026-12-21 ran the bench at tt, then linearity in 24 s, detection in 7 s and
-noise in 2 s, with the window at its optimum close. In short (the tables are in
+commit 3fed2cc on 2026-12-21 (its local changes were to documents only) ran the bench at tt, then
+linearity in 103 s, detection in 22 s and noise in 4 s, with the window at its optimum close. In short (the tables are in
 docs/model_records.md):
 
-- Linearity at tt: the model is within +1.8% to +3.1% of the transistors from 12.5 to 200 mVpp of
-  echo, +4.2% at 300 and +5.9% at 400 mVpp; the ratio of the responses to 100 and 50 mVpp reads
-  1.996 (transistors) and 2.002 (model).
-- Detection at tt: Pd = 0.5 at Pfa = 1e-3 for an echo of 428 uV at the pin with the 127-chip code
-  and 203 uV with the 1023-chip code (0.9: 605 and 287 uV). The host's sum at a code offset of one
+- Linearity at tt: the model is within +1.7% to +3.0% of the transistors from 12.5 to 200 mVpp of
+  echo, +4.2% at 300 and +6.0% at 400 mVpp; the ratio of the responses to 100 and 50 mVpp reads
+  1.997 (transistors) and 2.002 (model).
+- Detection at tt: Pd = 0.5 at Pfa = 1e-3 for an echo of 406 uV at the pin with the 127-chip code
+  and 190 uV with the 1023-chip code (0.9: 574 and 269 uV). The host's sum at a code offset of one
   chip is -0.79% (127) and -0.10% (1023) of that at offset 0: the m-sequence's -1/L, weighted by
-  the eight pulse positions of a long capture (the later pulses count more: 0.64 to 2.39 mV each
+  the eight pulse positions of a long capture (the later pulses count more: 0.65 to 2.44 mV each
   at 25 mV of echo, in-phase less template-only; the weights bench reads in-phase minus
-  anti-phase on the transistors, twice as much: 1.27 to 4.69 mV).
-- Noise at tt: 1.17 mV rms at OUT for one short capture, of which 1.08 mV is the multiplier's
+  anti-phase on the transistors, twice as much: 1.29 to 4.81 mV in the CI run).
+- Noise at tt: 1.12 mV rms at OUT for one short capture, of which 1.02 mV is the multiplier's
   current noise at Z below about 30 MHz; with the multiplier's four bias lines from noiseless
   sources that part falls to 0.10 mV (total 0.47 mV). The bias lines' noise dominates the
   estimate.
@@ -251,4 +251,4 @@ readouts (model/detection.py says how); no random draw.
   noise with the template swinging); flicker below 1 kHz (one capture) or below one train's
   length (detection); the amp's noise with a 4.95 pF stand-in at its input.
 - The long range is not compared with the transistors by the bench: the model reads long against
-  short -1.01% at tt (detection record), the row long_vs_short +1.28% (CI run of commit 6aa539a).
+  short -0.94% at tt (detection record), the row long_vs_short +1.46% (CI run of commit 6425517).

@@ -323,3 +323,8 @@ The analysis of the fourth try stands: at low frequency A_m = 2 g_f / V_ov, with
 set by the triode margin and the follower's moderate inversion; the fifth try kept both and took
 the carrier loss down by the smaller pockets and the drain metal at its end of the strip, and by
 a replica that tracks the cores' corner offsets about twice as closely.
+
+After the pockets' junction estimates were corrected (docs/failures.md 46: A1, A3 12.58 fF and
+B2, B4 10.48 fF where 14.92 and 9.93 fF had been added), the CI run of commit 6425517 read multam
+7.58 / 8.69 / 6.21 /V and mult_cell 7.60 / 8.71 / 6.22 /V at tt / ss_cold / ff_hot, and the
+feedthrough row -6.41% / +6.26% over its 30 samples at tt.
