@@ -121,8 +121,8 @@ XTTN3 tn3 tnh3 tnl3 vss corr_term
 XMULT3 eph3 epl3 enh3 enl3 tph3 tpl3 tnh3 tnl3 vfh3 vfl3 vgh3 vgl3 z3 vdd vss corr_mult
 XBIAS3 iref3 pd vref vfh3 vfl3 vgh3 vgl3 iba3 vdd vss corr_bias
 * the route estimates of spice/corr_top.spice between the switch, the bank and the amp (CWB, CWB7)
-CR3  b3 0 20f
-CR73 b73 0 10f
+CWB3  b3 0 20f
+CWB73 b73 0 10f
 
 *----------------------------------------------------------------
 * probes

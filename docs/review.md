@@ -41,10 +41,11 @@ signoff/pending.
 | N5 | The response's count check skipped the anti-phase capture | meas/post.py capture and longrange read every capture through checked(); pytest test_post_refuses_a_second_window_in_the_anti_phase_capture (both benches) | fixed |
 | N6 | The sequencer's timing stated three ways | not done here | open (with the style pass) |
 | N7 | A mismatch sample without an operating point | corr_bias's replica pockets written as the kit diodes' capacitance at each pocket's least reverse bias (the area=0 diodes were open circuits, failures 41); `make samples` (meas/samples.py, tests/test_samples.py) ran the feedthrough bench's 30 samples at tt, ss_cold and ff_hot, record in docs/samples.md | fixed: 0 of 90 samples failed (docs/samples.md), and sample 26 at ss, 1.71 V, 85 C runs |
-| N-X1 | bias_overshoot missed at the crossing ss_cold_rclow (12.97%) | the bias loops' dominant capacitors larger (failures 44); configuration signoff/crossing.toml keeps that corner with biasloop and swreset, so CI runs it | fixed: 8.76% there (signoff sim on commit 822e6e9) |
-| N-X2 | bank_ratio missed at the crossing ss_cold_rclow (7.914) | swreset reads B's capacitances by .ac (the ramp read the range gate, failures 48) and the trim C_T is centred on that reading; margin in fF in spice/corr_bank.spice; kept in signoff/crossing.toml | fixed: 7.946 there (signoff sim on commit 822e6e9) |
+| N-X1 | bias_overshoot missed at the crossing ss_cold_rclow (12.97%) | the bias loops' dominant capacitors larger (failures 44); configuration signoff/crossing.toml keeps that corner with biasloop and swreset, so CI runs it | fixed: 8.76% there (signoff/crossing.toml in the CI run of commit 6425517, SIGNOFF PASS) |
+| N-X2 | bank_ratio missed at the crossing ss_cold_rclow (7.914) | swreset reads B's capacitances by .ac (the ramp read the range gate, failures 48) and the trim C_T is centred on that reading; margin in fF in spice/corr_bank.spice; kept in signoff/crossing.toml | fixed: 7.946 there (the same run); corr_bank.toml's own band follows the bank's new design value, 8.302 +/- 1% |
 | N-X3 | tau_c misses 5 ns at the crossing ss_hot_lv once Z is the real multiplier | sw_cell at the crossing (failures 50); `make crossings` at commit 822e6e9 (docs/crossings.md: 5.165 ns, the only miss of 215 figures) | open in signoff/pending (crossing/tau_c) |
 | N-X4 | The pockets' junction estimates used another diode's grading and zero-bias sidewalls | layout/pex.py and corr_top.spice's CJ* from the kit's pw2dn and ps2dn at their bias (failures 46); tests/test_pex.py known answers from the kit diode's .ac | fixed |
+| N-X5 | The upper flipped followers' input devices run in triode at ff_hot, so VGH depends on its shunt's V_GS | found while mending bias_overshoot (failures 45): halving VGH's shunt moved VGH by -13 mV and I1's triode margin from -3.7 to -17.3 mV at ff_hot | open: no row fails (triode_i1..i4 and loop_upper hold at ff_hot in the CI run of commit 6425517); a change to VGH's or VFH's shunt must be run at ff_hot |
 | P4 | The A_m try on model-refused replicas | the replica units and the device check landed first (commit 8cb2182); the try started from them | fixed |
 | P5 | V_DSAT cannot be probed by name on an extraction | layout/pex.py --schematic names merged devices after the schematic | fixed |
 | P6 | The logic fault's patch and the RTL repair touch the same lines | tests/faults/seq_sync_release.patch rebased with the repair; caught by logic_bench | fixed |
