@@ -115,8 +115,8 @@ of the specification's ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, 
 against the transistors, slow at 1.71 V and 85 C) ran once outside CI (`make crossings` at commit
 822e6e9, docs/crossings.md): of 215 figures one missed, corr_sw's tau_c at ss, 1.71 V, 85 C
 (5.165 ns against 5 ns), listed in signoff/pending; the least response there is 16.07 mV. `make
-samples` ran the feedthrough bench's 30 mismatch samples at each CI corner once (commit 409f25b,
-docs/samples.md): none failed.
+samples` ran the feedthrough bench's 30 mismatch samples at each CI corner once (commit b8141fe,
+docs/samples.md): none of the 90 failed.
 
 Planted faults, each caught in that run: tests/faults/amp_miller_cap.patch (corr_amp's Miller
 capacitor a decade small; amp_phase_margin fails), tests/faults/bias_reference_finger.patch

@@ -40,7 +40,7 @@ signoff/pending.
 | N4 | VREF's load breaks the pin table | corr_sw's reset gate driven by a NOR2 of RST and PD, so B sits at VREF through power-down (failures 47); own row wake_out_in_range (OUT inside the amplifier's range from PD's fall to the first RST, wakeup at ss_cold); stretch rows vref_load_start, vref_load_rest, vref_load_read (capture, every corner) and vref_load_wake; the pin table in docs/datasheet.md states each | fixed for a host that holds PD high at power-up; VREF's load over 1 uA at rest and at a full-scale OUT stays in signoff/pending (budget/vref_load) |
 | N5 | The response's count check skipped the anti-phase capture | meas/post.py capture and longrange read every capture through checked(); pytest test_post_refuses_a_second_window_in_the_anti_phase_capture (both benches) | fixed |
 | N6 | The sequencer's timing stated three ways | not done here | open (with the style pass) |
-| N7 | A mismatch sample without an operating point | corr_bias's replica pockets written as the kit diodes' capacitance at each pocket's least reverse bias (the area=0 diodes were open circuits, failures 41); `make samples` (meas/samples.py, tests/test_samples.py) ran the feedthrough bench's 30 samples at tt, ss_cold and ff_hot, record in docs/samples.md | fixed: 0 of 90 samples failed (docs/samples.md), and sample 26 at ss, 1.71 V, 85 C runs |
+| N7 | A mismatch sample without an operating point | corr_bias's replica pockets written as the kit diodes' capacitance at each pocket's least reverse bias (the area=0 diodes were open circuits, failures 41); `make samples` (meas/samples.py, tests/test_samples.py) ran the feedthrough bench's 30 samples at tt, ss_cold and ff_hot, record in docs/samples.md | fixed: 0 of 90 samples failed (`make samples` at commit b8141fe, docs/samples.md; 0 of 90 at commit 409f25b before the fifth try), and sample 26 at ss, 1.71 V, 85 C runs (commit e6fdc7c) |
 | N-X1 | bias_overshoot missed at the crossing ss_cold_rclow (12.97%) | the bias loops' dominant capacitors larger (failures 44); configuration signoff/crossing.toml keeps that corner with biasloop and swreset, so CI runs it | fixed: 8.76% there (signoff/crossing.toml in the CI run of commit 6425517, SIGNOFF PASS) |
 | N-X2 | bank_ratio missed at the crossing ss_cold_rclow (7.914) | swreset reads B's capacitances by .ac (the ramp read the range gate, failures 48) and the trim C_T is centred on that reading; margin in fF in spice/corr_bank.spice; kept in signoff/crossing.toml | fixed: 7.946 there (the same run); corr_bank.toml's own band follows the bank's new design value, 8.302 +/- 1% |
 | N-X3 | tau_c misses 5 ns at the crossing ss_hot_lv once Z is the real multiplier | sw_cell at the crossing (failures 50); `make crossings` at commit 822e6e9 (docs/crossings.md: 5.165 ns, the only miss of 215 figures) | open in signoff/pending (crossing/tau_c) |
