@@ -55,7 +55,7 @@ def capture(d):
     plan = plans.PLANS["capture"]
     rec = read(d / "capture.txt", TRACES + ("vdd", "vref", "iref", "ivdd", "ivref"))
     v = checked(rec, plan)
-    first = by_name(plan, "in")
+    first, quiet = by_name(plan, "in"), by_name(plan, "quiet")
     t_rst = timing.rst_fall(first.k) - timing.RST_HIGH
     iref = float(os.environ["SIGNOFF_IREF_UA"]) * 1e-6
     return {
@@ -69,7 +69,7 @@ def capture(d):
         # VREF's load: before the first RST, at rest after the quiet capture, and at the
         # in-phase and anti-phase readouts (the larger)
         "vref_start_ua": vref_load_ua(rec, VREF_START_NS, t_rst - 1.0),
-        "vref_rest_ua": vref_load_ua(rec, *timing.readout(by_name(plan, "quiet").k, "short")),
+        "vref_rest_ua": vref_load_ua(rec, *timing.readout(quiet.k, quiet.rng)),
         "vref_read_ua": max(vref_load_ua(rec, *timing.readout(c.k, c.rng))
                             for c in plan if c.name in ("in", "anti")),
     }

@@ -21,7 +21,8 @@ def decks(rundir):
             stem = f"wake_{int(d0):03d}_{tag}"
             (rundir / f"{stem}.inc").write_text(stimulus.wake_sources(d0, pol))
             out[stem] = (runner.preamble(f"wakeup class d0 = {int(d0)} ns, {tag}-phase",
-                                         f"{stem}.inc") + runner.capture_control(stem, sources=("vref",)))
+                                         f"{stem}.inc")
+                         + runner.capture_control(stem, sources=("vref",)))
     return out
 
 

@@ -121,12 +121,13 @@ _MULT_NETS = {"ECHO_P": "ep", "ECHO_N": "en", "TMPL_P": "tp", "TMPL_N": "tn", "E
               "TNH": "tnh", "TNL": "tnl", "Z": "z"}
 
 
-def _mult_copy(c, echo_p, echo_n, tmpl_p, tmpl_n, path=False):
+def _mult_copy(c, echo_p, echo_n, tmpl_p, tmpl_n, path=False, iba_sink=True):
     """A multiplier as the IP joins it: four corr_term from 50 ohm sources (EMF twice the pin
     amplitude), corr_mult, its own corr_bias, corr_top's estimates. Z goes to a hold source
     through RZ (1 Tohm: open until the control holds it); with path, through the window path
     of a corr_sw whose window is on (R_S, the window gate, its Z side and channel), the far end
-    B of which the hold then takes: Z sees at twice the carrier what it sees in a capture."""
+    B of which the hold then takes: Z sees at twice the carrier what it sees in a capture.
+    Without iba_sink, corr_bias's IBA (iba{c}) is left for the deck's own corr_amp."""
     far = f"bl{c}" if path else f"z{c}"
     load = ([f"* Z into a window path, window on (WIN, EN high, RST low), short range",
              f"XSWL{c} z{c} bl{c} b7l{c} vref vdd vdd 0 0 0 vdd 0 corr_sw"] if path else [])
@@ -141,8 +142,8 @@ def _mult_copy(c, echo_p, echo_n, tmpl_p, tmpl_n, path=False):
         f"RSTP{c} stp{c} tp{c} 50",
         f"RSTN{c} stn{c} tn{c} 50",
         f"IIREF{c} 0 iref{c} {{iref_ua*1u}}",
-        "* IBA sinks into a source inside its compliance (corr_amp's diode in the IP)",
-        f"VIBA{c} iba{c} 0 0.8",
+        *(["* IBA sinks into a source inside its compliance (corr_amp's diode in the IP)",
+           f"VIBA{c} iba{c} 0 0.8"] if iba_sink else []),
         f"* Z held at its open-circuit level once the .op has found it",
         f"VZ{c} zh{c} 0 dc {{vref}} ac 0",
         f"RZ{c} {far} zh{c} 1e12",
@@ -214,8 +215,8 @@ def mult_tran(f_hz, header, netlist, a2=0.1, held=False):
     return "\n".join(lines) + "\n"
 
 
-def _quiet_mult(c):
-    return _mult_copy(c, "dc 0", "dc 0", "dc 0", "dc 0")
+def _quiet_mult(c, iba_sink=True):
+    return _mult_copy(c, "dc 0", "dc 0", "dc 0", "dc 0", iba_sink=iba_sink)
 
 
 def mult_dc(header, netlist):
@@ -295,11 +296,12 @@ def _win_pulse(t50, width):
     return (f"PULSE(0 {{vdd}} {t50 - 0.1e-9:.6e} 0.2n 0.2n {width - 0.2e-9:.6e} 1)")
 
 
-def _bank_amp(c):
+def _bank_amp(c, iba_source=True):
     """corr_bank and corr_amp at B as the IP joins them, OUT loaded as the fixture loads it
-    (2 pF), corr_top's estimates at B, B7 and OUT; IBA from a stand-in current of iref_ua."""
+    (2 pF), corr_top's estimates at B, B7 and OUT; IBA from a stand-in current of iref_ua, or
+    without iba_source from whatever drives iba{c} (a corr_bias of the deck)."""
     return [f"XBK{c} b{c} b7{c} 0 corr_bank",
-            f"IBA{c} vdd iba{c} dc {{iref_ua*1u}}",
+            *([f"IBA{c} vdd iba{c} dc {{iref_ua*1u}}"] if iba_source else []),
             f"XAMP{c} b{c} out{c} vref iba{c} pd vdd 0 corr_amp",
             f"COUT{c} out{c} 0 2p",
             *estimate_lines("sw", _SW_NETS, c),
@@ -357,9 +359,7 @@ def sw_g(header, netlist):
 def _sw_mult(c, offset):
     """Z's source of a sw_p copy: the quiet multiplier as the IP joins it (_mult_copy), its Z
     through a DC offset to the switch's Z (zs), its corr_bias's IBA into the copy's amp."""
-    lines = [ln for ln in _quiet_mult(c) if not ln.startswith(f"VIBA{c} ")
-             and "corr_amp's diode" not in ln]
-    return lines + [f"VOFF{c} zs{c} z{c} dc {offset}"]
+    return _quiet_mult(c, iba_sink=False) + [f"VOFF{c} zs{c} z{c} dc {offset}"]
 
 
 def sw_p(header, netlist):
@@ -387,7 +387,7 @@ def sw_p(header, netlist):
                   f"VWIN{c} wins{c} 0 {_win_pulse(T_WQ, width)}",
                   f"RWIN{c} wins{c} win{c} 50",
                   f"XSW{c} zs{c} b{c} b7{c} vref win{c} en rst sel 0 vdd 0 corr_sw",
-                  *[ln for ln in _bank_amp(c) if not ln.startswith(f"IBA{c} ")]]
+                  *_bank_amp(c, iba_source=False)]
     t_close_q = T_WQ + W_CAPTURE
     t_close_p = T_WQ + W_LONG
     lines += ["*---------------------------------------------------------------- probes",

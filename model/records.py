@@ -204,8 +204,8 @@ def bias_split_deck(header, netlist):
     """.noise of the multiplier twice: copy q with corr_bias, copy qi with its four bias lines
     from ideal sources set to copy q's operating point (noiseless bias)."""
     q = decks._quiet_mult("q")
-    qi = [ln for ln in decks._quiet_mult("qi")
-          if not ln.startswith(("IIREFqi", "VIBAqi", "XBqi"))]
+    qi = [ln for ln in decks._quiet_mult("qi", iba_sink=False)
+          if not ln.startswith(("IIREFqi", "XBqi"))]
     lines = [decks._head("model record: multiplier noise with and without its bias's noise",
                          header, netlist, sparse=True),
              "*---------------------------------------------------------------- params",
