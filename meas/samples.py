@@ -20,6 +20,7 @@ from datetime import date
 from pathlib import Path
 
 from meas.crossings import commit
+from meas.records import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/correlator.toml"
@@ -36,10 +37,6 @@ SEED_LINE = re.compile(r"^\.option\b.*\bseed=(\d+)", re.M | re.I)
 STOP_MARKS = ("Error:", "Timestep too small", "aborted", "singular matrix")
 # signoff's summary of a corner's samples
 SUMMARY = re.compile(r"^%s (\S+) mismatch: (\d+) of (\d+) runs failed" % BENCH, re.M)
-
-
-class RecordError(ValueError):
-    """A sample's record that can't be read as a result."""
 
 
 def figures(text):
