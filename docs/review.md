@@ -32,10 +32,10 @@ signoff/pending.
 | M9 | The README's first command fails on a fresh clone | the capture target builds the layouts and extractions; .ci/run starts with `make demo` on its clean clone (failures 38) | fixed |
 | M10 | The crossings were never run | `make crossings` (meas/crossings.py, tests/test_crossings.py) runs each block's shortest bench, the response, S11 and the long range once at five crossings, configurations generated under build/crossings; the table is docs/crossings.md | run again at commit 822e6e9: one miss (N-X3), listed in signoff/pending |
 | M11 | Project files name issues | not done here | open (style pass) |
-| M12 | Block benches with stand-ins for their neighbours | see N2 | fixed with N2 |
+| M12 | Block benches with stand-ins for their neighbours | see N2 | fixed with N2 in the benches; open in the model's block decks (review/M12 in signoff/pending) |
 | M13 | The specification's style and review table | not done here | open (doc/design_review.rst) |
 | N1 | The planted bias fault shows in no figure of the model; A_m can collapse with CI green | A_m's rows met by the fifth try, so own row mult_gain (multam.am_v >= 6 /V at every corner), a figure the model takes from its block decks, gates; tests/faults/bias_reference_finger.patch is aimed at it, with loop_lower as a second [[fault]] entry on the same patch (signoff/correlator.toml); guard rows z0_offset_tt and z0_offset (V_Z0 - VREF within 30 mV at tt and 60 mV at every corner) | fixed: the fault is caught by mult_gain at tt and ff_hot and by loop_lower at ss_cold (CI's faults check; figures in the patch's text) |
-| N2 | Block benches stand in for their neighbours | sw_cell, swreset and the model's sw_p and sw_c decks drive Z from the multiplier itself (corr_mult through four corr_term on quiet 50 ohm, corr_bias); term_cell loads the termination with a template pin's own gates; swreset, amploop, multam, biasloop, biaswake, multft, mult_cell, sw_cell and term_cell feed corr_bias's IBA into a corr_amp; a test holds every bench's copy of a corr_top estimate to corr_top's value (tests/test_model.py); figures moved are named in the benches' commits and failures 48 to 50 | fixed; tau_c now misses at one crossing (N-X3 below) |
+| N2 | Block benches stand in for their neighbours | sw_cell, swreset and the model's sw_p and sw_c decks drive Z from the multiplier itself (corr_mult through four corr_term on quiet 50 ohm, corr_bias); term_cell loads the termination with a template pin's own gates; swreset, amploop, multam, biasloop, biaswake, multft, mult_cell, sw_cell and term_cell feed corr_bias's IBA into a corr_amp; a test holds every bench's copy of a corr_top estimate to corr_top's value (tests/test_model.py); figures moved are named in the benches' commits and failures 48 to 50 | fixed in every bench and in sw_p; the model's other block decks still feed or sink IBA through ideal sources (signoff/pending, review/M12); tau_c now misses at one crossing (N-X3 below) |
 | N3 | The pending list incomplete and stale | stretch rows bias_settle and bias_current (biaswake) and switch_leakage (model.ileak_pa at ff_hot), so CI reruns them; budget rows for the amplifier's margin, corr_bias's current and VREF's load; every budget row quotes a run of this design (signoff/pending) | fixed |
 | N4 | VREF's load breaks the pin table | corr_sw's reset gate driven by a NOR2 of RST and PD, so B sits at VREF through power-down (failures 47); own row wake_out_in_range (OUT inside the amplifier's range from PD's fall to the first RST, wakeup at ss_cold); stretch rows vref_load_start, vref_load_rest, vref_load_read (capture, every corner) and vref_load_wake; the pin table in docs/datasheet.md states each | fixed for a host that holds PD high at power-up; VREF's load over 1 uA at rest and at a full-scale OUT stays in signoff/pending (budget/vref_load) |
 | N5 | The response's count check skipped the anti-phase capture | meas/post.py capture and longrange read every capture through checked(); pytest test_post_refuses_a_second_window_in_the_anti_phase_capture (both benches) | fixed |
