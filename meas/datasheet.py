@@ -9,7 +9,8 @@ configurations (signoff/corr_*.toml). Every row of the configurations is listed,
 typical (tt; the mean over samples for a mismatch row, the mean for a row on mean -/+ 3 sigma) and max over tt, ss_cold and ff_hot, and
 the netlists it ran on. signoff's values.csv says "schematic" for every top-level run, since
 corr_amp and corr_bias are not drawn: the column View below says which cells ran as what, from
-the bench (VIEWS). A row with no value in the run is printed as "no value", never left out.
+the bench (VIEWS), with the conditions of a row that its view does not show (NOTES). A row with
+no value in the run is printed as "no value", never left out.
 """
 import csv
 import statistics
@@ -39,6 +40,13 @@ VIEWS = {
     "term_cell": "extracted (corr_term, corr_mult); corr_bias, corr_amp schematic",
     "bank_cell": "extracted (corr_bank)",
     "sw_cell": "extracted (corr_sw, corr_mult); corr_bank, corr_term, corr_bias, corr_amp schematic",
+}
+
+# conditions that hold for one row only
+NOTES = {
+    "back_to_back": "VREF ideal; with VREF from 100 ohm a short capture right after a long one "
+                    "misses the 1% bar at ff_hot",
+    "pin_shunt": "corr_term and corr_mult without corr_top's route estimates",
 }
 
 
@@ -91,7 +99,7 @@ def table(config, run):
     for s in specs:
         got = vals.get(s["name"], [])
         bench = s["figure"].split(".")[0]
-        view = VIEWS.get(bench, "")
+        view = "; ".join(x for x in (VIEWS.get(bench, ""), NOTES.get(s["name"])) if x)
         if not got:
             lines.append(f"| {s['name']} | {limit(s)} | no value | | | {s.get('unit', '')} | "
                          f"| {view} |")

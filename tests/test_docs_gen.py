@@ -42,6 +42,15 @@ def test_row_without_value_is_printed_as_such(run):
     assert "no value" in row(datasheet.table("signoff/correlator.toml", run), "s11")
 
 
+def test_row_conditions_follow_the_view(run):
+    text = datasheet.table("signoff/correlator.toml", run)
+    assert row(text, "back_to_back").endswith(
+        "| extracted (core drawn; amp and bias schematic); VREF ideal; with VREF from 100 ohm a "
+        "short capture right after a long one misses the 1% bar at ff_hot |")
+    assert "; corr_term and corr_mult without corr_top's route estimates |" in row(text, "pin_shunt")
+    assert row(text, "response").endswith("| extracted (core drawn; amp and bias schematic) |")
+
+
 def test_missing_values_raise(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet.table("signoff/correlator.toml", tmp_path)

@@ -61,7 +61,7 @@ the project's, not the specification's.
 | feedthrough: template only, mean -/+ 3 sigma, 30 samples | within +/-25% | -6.41% / +6.26% | | | extracted |
 | s11: worst pin, 4.09 to 4.61 GHz | <= -10 dB | -18.42 dB | -17.60 dB | -17.76 dB | extracted |
 | wakeup: PD falling to a settled capture | <= 250 ns | | 175 ns | | extracted |
-| pd_current: VDD and VREF in power-down | <= 2 uA | | | 0.827 uA | extracted |
+| pd_current: VDD and VREF in power-down, IREF off | <= 2 uA | | | 0.827 uA | extracted |
 | long_vs_short: eight pulses against one | within +/-15% | +1.46% | +4.28% | -4.41% | extracted |
 | active_power | <= 4 mW | 1.234 mW | | | extracted |
 | model_agreement: model against the transistors, in-phase minus anti-phase | within +/-10% | +2.25% | +1.17% | +2.01% | model against extracted |
@@ -91,10 +91,10 @@ the project's, not the specification's.
 | switch_leakage (no bar): leakage from B, window closed, B at VREF +/- 10 mV | | | | -3.1 pA | extracted |
 | bias_pm_lower, bias_pm_upper (own, L2) | >= 60 deg | 95.8, 77.2 deg | 91.9, 78.8 deg | 85.6, 81.3 deg | schematic bias, extracted load |
 | bias_overshoot (own, L2): worst line | <= 10% | 0.1% | 2.9% | 0.3% | schematic bias, extracted load |
-| pin_shunt (own, L3) | <= 350 fF | 152 fF | 149 fF | 154 fF | extracted |
+| pin_shunt (own, L3): corr_term and corr_mult without corr_top's route estimates | <= 350 fF | 152 fF | 149 fF | 154 fF | extracted |
 | bank_ratio (own, R2): long over short at B, by .ac | 8 +/- 1% | 8.007 | 8.016 | 7.989 | extracted |
 | windows_short, windows_long (own) | 1, 8 | 1, 8 | 1, 8 | 1, 8 | extracted |
-| back_to_back (own) | within +/-1% | | -0.0052% | | extracted |
+| back_to_back (own): VREF ideal; with VREF from 100 ohm a short capture right after a long one misses the 1% bar at ff_hot | within +/-1% | | -0.0052% | | extracted |
 | wake_read_before_reset (own): RST's rises read from the wake-up records | >= 1 ns | | 81.02 ns | | extracted |
 | seq (own): windows and unknown bits | 1, 8, 0 | 1, 8, 0 | | | RTL (d_cosim) |
 

@@ -34,8 +34,8 @@ called "the CI run" below; its records are what `make plots` read.
 | VDD, VSS | supply | 1.71 to 1.89 V | |
 | ECHO_P, ECHO_N | in | RF, 0 V DC | echo, 50 ohm to VSS, MIM-coupled to one upper and one lower multiplier gate |
 | TMPL_P, TMPL_N | in | RF, 0 V DC | template, likewise |
-| VREF | in | VDD / 2 | reset level of the bank and the amplifier's feedback return; its load is in the table below |
-| IREF | in | 10 uA into the pin (9 to 11 uA over the corners) | reference of the bias mirror |
+| VREF | in | VDD / 2, from an ideal source in every figure of this datasheet | reset level of the bank and the amplifier's feedback return, followed by corr_bias's upper loop, so its source resistance shifts the next capture's offset; its load is in the table below |
+| IREF | in | 10 uA into the pin (9 to 11 uA over the corners) | reference of the bias mirror; PD high sinks its node to VSS, so a reference left on keeps flowing into the pin; the power-down current is the current from VDD and VREF with IREF off |
 | RST | in | CMOS 0 / VDD | 1 = clear the bank to VREF and the count, load SEL from RANGE; asynchronous |
 | WIN | in | CMOS | window: joins the multiplier's node Z to the bank while EN is high |
 | CLK | in | CMOS, 8 MHz | PRF clock; counts the captured windows |
@@ -68,8 +68,8 @@ The architecture asks for under 1 uA DC; the states above 1 uA stand in signoff/
 |---|---|
 | Supply | 1.71 to 1.89 V; corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap high), ff_hot (ff, 1.89 V, 85 C, res and cap low) |
 | Temperature | 0 to 85 C |
-| Inputs | each RF pin from a 50 ohm source; stated at the pins: 100 mVpp differential echo, 400 mVpp differential template, triangle envelope 4.28 ns (-10 dB bandwidth 520 MHz) on a 4.35 GHz carrier |
-| Capture timing | WIN opens 1.0 ns before the envelope starts and closes 1.3 ns before it ends (3.98 ns), where the response peaks, every PRF period; RST 40 ns high, ending 20 ns before the first window to capture (40.51 ns after a CLK rise); CLK rises 62.5 ns after each window's centre; 200 ps edges from 50 ohm (architecture section 5; the close below) |
+| Inputs | each RF pin from a 50 ohm source whose EMF is twice the stated level, the level into a matched pin: 100 mVpp differential echo, 400 mVpp differential template, triangle envelope 4.28 ns (-10 dB bandwidth 520 MHz) on a 4.35 GHz carrier |
+| Capture timing | WIN opens 1.0 ns before the envelope starts and closes 1.3 ns before it ends (3.98 ns), where the response peaks, every PRF period; RST 40 ns high, ending 20 ns before the first window to capture (40.51 ns after a CLK rise); CLK rises 62.5 ns after each window's centre; 200 ps edges from 50 ohm; every time in this row is an edge's 50% point (architecture section 5; the close below) |
 | Readout | every figure reads OUT as its mean over 5 ns from 100 ns after the first window that is not captured (the 2nd in short range, the 9th in long) |
 | Load | 2 pF at OUT |
 
@@ -107,7 +107,7 @@ specification's (locked) or, for rows the specification does not list, the proje
 | mult_gain | >= 6 | 6.208 | 7.581 | 8.695 | /V | tt, ss_cold, ff_hot | extracted (corr_mult, corr_term); corr_bias, corr_amp schematic |
 | windows_short | 1 to 1 | 1 | 1 | 1 |  | tt, ss_cold, ff_hot | extracted (core drawn; amp and bias schematic) |
 | windows_long | 8 to 8 | 8 | 8 | 8 |  | tt, ss_cold, ff_hot | extracted (core drawn; amp and bias schematic) |
-| back_to_back | -1 to 1 | -0.005237 |  | -0.005237 | % | ss_cold | extracted (core drawn; amp and bias schematic) |
+| back_to_back | -1 to 1 | -0.005237 |  | -0.005237 | % | ss_cold | extracted (core drawn; amp and bias schematic); VREF ideal; with VREF from 100 ohm a short capture right after a long one misses the 1% bar at ff_hot |
 | wake_read_before_reset | >= 1 | 81.02 |  | 81.02 | ns | ss_cold | extracted (core drawn; amp and bias schematic) |
 | seq_windows_short | 1 to 1 | 1 | 1 | 1 |  | tt | RTL in ngspice's d_cosim |
 | seq_windows_long | 8 to 8 | 8 | 8 | 8 |  | tt | RTL in ngspice's d_cosim |
@@ -116,7 +116,7 @@ specification's (locked) or, for rows the specification does not list, the proje
 | bias_pm_upper | >= 60 | 77.19 | 77.19 | 81.33 | deg | tt, ss_cold, ff_hot | schematic (corr_bias, corr_amp) on the extracted multiplier |
 | bias_overshoot | <= 10 | 0.1212 | 0.1212 | 2.925 | % | tt, ss_cold, ff_hot | schematic (corr_bias, corr_amp) on the extracted multiplier |
 | bank_ratio | 7.92 to 8.08 | 7.989 | 8.007 | 8.016 |  | tt, ss_cold, ff_hot | extracted (corr_sw, corr_bank, corr_mult, corr_term); corr_amp, corr_bias schematic |
-| pin_shunt | <= 350 | 148.8 | 151.5 | 153.8 | fF | tt, ss_cold, ff_hot | extracted (corr_mult, corr_term); corr_bias, corr_amp schematic |
+| pin_shunt | <= 350 | 148.8 | 151.5 | 153.8 | fF | tt, ss_cold, ff_hot | extracted (corr_mult, corr_term); corr_bias, corr_amp schematic; corr_term and corr_mult without corr_top's route estimates |
 | response_samples | >= 10 | 19.06 | 21.38 | 24.04 | mV | tt, 30 samples (sigma 1.163) | extracted (core drawn; amp and bias schematic) |
 | out_in_range_samples | >= 0 | 521.3 | 594.2 | 626.5 | mV | tt, 30 samples (sigma 28.67) | extracted (core drawn; amp and bias schematic) |
 | out_in_range | >= 0 | 577.8 | 599 | 650 | mV | tt, ss_cold, ff_hot | extracted (core drawn; amp and bias schematic) |
@@ -210,7 +210,7 @@ is -0.08%, its sigma 2.11%.
 | R_S with its bypass in long range, Z to the window gate (sw_cell.rs_long_ohm) | 298 ohm | 373 ohm | 267 ohm | extracted | CI run (corr_sw) |
 | amplifier gain, closed-loop -3 dB bandwidth with 2 pF (model.amp_gain, amp_f3db_mhz) | 3.962, 37 MHz | 3.967, 31 MHz | 3.949, 40 MHz | schematic | CI run |
 | hold leakage at B, B at VREF (model.ileak_pa) | -1.8 pA | -1.7 pA | -3.1 pA | extracted | CI run |
-| shunt C at a pin, 4.35 GHz (multam.shunt_ff) | 152 fF | 149 fF | 154 fF | extracted | CI run |
+| shunt C at a pin, 4.35 GHz, corr_term and corr_mult without corr_top's route estimates (multam.shunt_ff) | 152 fF | 149 fF | 154 fF | extracted | CI run |
 | template-only term over in-phase, nominal circuit (model.ft_pct) | 0.38% | 1.01% | 0.26% | model | CI run |
 | response of the model (model.r_model_mv) against the transistors | 22.01 / 21.52 mV | 21.01 / 20.77 mV | 20.33 / 19.93 mV | model / extracted | CI run |
 | the same in a 14.7 ns window with 15 ns envelopes (model.wide_*) | 23.93 / 24.49 mV | 29.43 / 30.02 mV | 17.41 / 18.07 mV | model / extracted | CI run |

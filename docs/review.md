@@ -46,6 +46,7 @@ signoff/pending.
 | N-X3 | tau_c misses 5 ns at the crossing ss_hot_lv once Z is the real multiplier | sw_cell at the crossing (failures 50); `make crossings` at commit 822e6e9 (docs/crossings.md: 5.165 ns, the only miss of 215 figures) | open in signoff/pending (crossing/tau_c) |
 | N-X4 | The pockets' junction estimates used another diode's grading and zero-bias sidewalls | layout/pex.py and corr_top.spice's CJ* from the kit's pw2dn and ps2dn at their bias (failures 46); tests/test_pex.py known answers from the kit diode's .ac | fixed |
 | N-X5 | The upper flipped followers' input devices run in triode at ff_hot, so VGH depends on its shunt's V_GS | found while mending bias_overshoot (failures 45): halving VGH's shunt moved VGH by -13 mV and I1's triode margin from -3.7 to -17.3 mV at ff_hot | open: no row fails (triode_i1..i4 and loop_upper hold at ff_hot in the CI run of commit 6425517); a change to VGH's or VFH's shunt must be run at ff_hot |
+| D1 | Datasheet figures hold under conditions it did not name | the pin table's IREF and VREF rows, the inputs' EMF, the timing's 50% points, back_to_back's ideal VREF and pin_shunt's cells, in docs/datasheet.md, the README and meas/datasheet.py | fixed in the documents |
 | P4 | The A_m try on model-refused replicas | the replica units and the device check landed first (commit 8cb2182); the try started from them | fixed |
 | P5 | V_DSAT cannot be probed by name on an extraction | layout/pex.py --schematic names merged devices after the schematic | fixed |
 | P6 | The logic fault's patch and the RTL repair touch the same lines | tests/faults/seq_sync_release.patch rebased with the repair; caught by logic_bench | fixed |
